@@ -1,6 +1,6 @@
 smidgenull loop gain of the channel and the common output, double injection, 32 ohm and 200 pF between them
 .include circuits/opamp_ab.spice
-.param vchannel=1 ichannel=0 vcommon=0 icommon=0
+.param vchannel=1 ichannel=0 vcommon=0 icommon=0 rload=32
 
 * SUPPLIES
 vsupply vsup 0 {vdd}
@@ -33,7 +33,7 @@ xfilter inp vg out com lpf_rc
 xamp vdd vss vddo vsso com vg out_drive ibias_ch trima trimb opamp_ab
 vprobe out out_drive dc 0 ac {vchannel}
 iprobe 0 out dc 0 ac {ichannel}
-rload out com 32
+rload out com {rload}
 cload out com 200p
 
 * Middlebrook double injection, one loop at a time: voltage run, then current run.

@@ -24,28 +24,9 @@ xm6 zb b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=56 l=0.5 nf=4 ad=8.1 as=12.2 pd=
 xm8 b vb2 zb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limiter, strong inversion, passes about 4 aI
 
 * OUTPUT DEVICES
+* Every NMOS body, Mn's too, is on vss, the one net that taps the substrate, so vsso carries
+* only Mn's source current.
 xmp out a vddo vddo sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=0.5 nf=60 ad=174 as=180 pd=1237 ps=1273 $ 300 uA quiescent, 31 mA at 0.5 V, ss 85 C
-xmn out b vsso vsso sky130_fd_pr__nfet_g5v0d10v5 w=420 l=0.5 nf=30 ad=61 as=63 pd=439 ps=455 $ 300 uA quiescent, b = 30
+xmn out b vsso vss sky130_fd_pr__nfet_g5v0d10v5 w=420 l=0.5 nf=30 ad=61 as=63 pd=439 ps=455 $ 300 uA quiescent, b = 30
 
-* OUTPUT ZOBEL
-* Holds the output near 25 ohm above 60 MHz whatever the headphone, so the Miller loop
-* around the driver and this stage stays stable with the jack open or lightly loaded.
-xrz1 out nz vsso sky130_fd_pr__res_high_po w=5.73 l=1 $ 188 ohm each, eight in parallel
-xrz2 out nz vsso sky130_fd_pr__res_high_po w=5.73 l=1
-xrz3 out nz vsso sky130_fd_pr__res_high_po w=5.73 l=1
-xrz4 out nz vsso sky130_fd_pr__res_high_po w=5.73 l=1
-xrz5 out nz vsso sky130_fd_pr__res_high_po w=5.73 l=1
-xrz6 out nz vsso sky130_fd_pr__res_high_po w=5.73 l=1
-xrz7 out nz vsso sky130_fd_pr__res_high_po w=5.73 l=1
-xrz8 out nz vsso sky130_fd_pr__res_high_po w=5.73 l=1
-xcz1 nz vsso sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 100 pF in five 20 pF units
-xcz2 nz vsso sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcz3 nz vsso sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcz4 nz vsso sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcz5 nz vsso sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-
-* WIRE LOADS
-cwa a vss 20f
-cwb b vss 20f
-cwo out vss 50f
 .ends ab_core
