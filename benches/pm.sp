@@ -36,6 +36,12 @@ iprobe 0 out dc 0 ac {ichannel}
 rload out com {rload}
 cload out com 200p
 
+* DC PATH FOR THE OPERATING POINT
+* ngspice finds no operating point at ss_cold once the load is 300 ohm or open, so 32 ohm
+* through 1 kH holds out and com together at DC and is open from 100 Hz up.
+rdc out ndc 32
+ldc ndc com 1000
+
 * Middlebrook double injection, one loop at a time: voltage run, then current run.
 .control
 save out out_drive com com_drive i(vprobe) i(vprobe_com)

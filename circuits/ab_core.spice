@@ -10,8 +10,8 @@ xq2 vb2 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.
 xb2 vb2 vb2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 10 uA at four times M8's density, vgs = vt + 2 vov
 
 * GAIN STAGE
-xm1 a in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=84.6 ps=105.7 $ (1+a) I = 100 uA, mirrors the driver diode
-xm2 b in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=84.6 ps=105.7 $ matched to M1, 100 uA
+xm1 a in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40.02 l=1 nf=6 ad=5.8 as=7.7 pd=44.5 ps=59.3 $ (1+a) I = 100 uA, three times the driver diode
+xm2 b in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40.02 l=1 nf=6 ad=5.8 as=7.7 pd=44.5 ps=59.3 $ matched to M1, 100 uA
 xm3 a ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=38.6 ps=48.3 $ I = 80 uA source into A
 xm4 b ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=57.9 ps=67.6 $ (1+2a) I = 120 uA source into B
 

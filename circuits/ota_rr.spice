@@ -34,10 +34,9 @@ xsb gb o1x sb vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xrsb sb vss vss sky130_fd_pr__res_high_po w=1.41 l=173 $ matched to xrsa
 
 * DRIVER
-* The diode load keeps drv a low-impedance node far above the loop's unity gain, and it is
-* the reference of the output stage's M1 and M2 mirrors, so the driver works in current.
-xmd drv o1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=84.6 ps=105.7 $ 100 uA common source, inverts o1 to drv
-xdd drv drv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=84.6 ps=105.7 $ 100 uA diode, copied 1:1 by M1 and M2
+xmd drv o1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=169 ps=190 $ 100 uA common source, inverts o1 to drv
+xdd drv drv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13.34 l=1 nf=2 ad=1.93 as=3.87 pd=14.8 ps=29.6 $ 33 uA diode, copied 1:3 by M1 and M2
+xds drv nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=26.8 l=2 nf=4 ad=3.9 as=5.9 pd=28.6 ps=42.9 $ 67 uA sink
 
 * COMPENSATION
 xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ Cc 2.5 pF, unity gain near 8 MHz in the channel
