@@ -4,9 +4,9 @@
 xbd ibias ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the 10 uA sink from the bias block
 xbn nb_n nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS reference diode, 10 uA
 xbp nb_n ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the NMOS diode
-xcpd vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS cascode gate, vsg = vt + 2 vov
+xcpd vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ PMOS cascode gate, 0.6 V on the fold sources at ss, 85 C
 xcps vcp nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA sink for vcp
-xcnd vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS cascode gate, leaves 0.7 V on the long sinks
+xcnd vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS cascode gate, leaves 0.4 to 0.7 V on the sinks
 xcns vcn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into vcn
 
 * NMOS INPUT PAIR
@@ -28,10 +28,14 @@ xca o1x vcp trima vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16
 xcb o1 vcp trimb vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode, about 4 uA
 xcna o1x vcn ga vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode
 xcnb o1 vcn gb vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode
-xsa ga o1x sa vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror sink, about 9 uA
-xrsa sa vss vss sky130_fd_pr__res_high_po w=1.41 l=173 $ 40 kohm degeneration, cuts the sink's flicker by four
-xsb gb o1x sb vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror sink, about 9 uA
-xrsb sb vss vss sky130_fd_pr__res_high_po w=1.41 l=173 $ matched to xrsa
+xsa ga o1x sa vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror sink, about 9 uA, 32 um2 for flicker
+xrsa sa vss vss sky130_fd_pr__res_high_po w=1.41 l=260 $ 60 kohm degeneration, cuts the sink's flicker by four
+xsb gb o1x sb vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror sink, about 9 uA, 32 um2 for flicker
+xrsb sb vss vss sky130_fd_pr__res_high_po w=1.41 l=260 $ matched to xrsa
+* The bypass caps keep the degeneration through the audio band and short it above
+* 300 kHz, so the mirror pole at o1x is set by the sink's own gm near the crossover.
+xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF bypass, zero near 250 kHz
+xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ matched to xcsa
 
 * DRIVER
 * The diode load keeps drv a low-impedance node far above the loop's unity gain, and it is
