@@ -1,6 +1,6 @@
 smidgenull loop gain of the channel and the common output, double injection, 32 ohm and 200 pF between them
 .include circuits/opamp_ab.spice
-.param vchannel=1 ichannel=0 vcommon=0 icommon=0 rload=32
+.param vchannel=1 ichannel=0 vcommon=0 icommon=0 rload=32 cload=200p
 
 * SUPPLIES
 vsupply vsup 0 {vdd}
@@ -34,7 +34,7 @@ xamp vdd vss vddo vsso com vg out_drive ibias_ch trima trimb opamp_ab
 vprobe out out_drive dc 0 ac {vchannel}
 iprobe 0 out dc 0 ac {ichannel}
 rload out com {rload}
-cload out com 200p
+cload out com {cload}
 
 * DC PATH FOR THE OPERATING POINT
 * ngspice finds no operating point at ss_cold once the load is 300 ohm or open, so 32 ohm

@@ -17,9 +17,14 @@ cload out com 200p
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-12 method=gear
 .control
-save out com
+save out com vss
 tran 0.1u 600u 0 0.1u
 let vdiff = v(out) - v(com)
 wrdata thd_wave.txt vdiff
+
+* PEAK CURRENT FROM VSS, THROUGH ITS 0.1 OHM
+meas tran vss_peak max v(vss) from=100u to=600u
+let ivss_peak_ma = vss_peak / 0.1 * 1e3
+echo "ivss_peak_ma = $&ivss_peak_ma"
 .endc
 .end

@@ -38,12 +38,14 @@ xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF bypass, zero near 250 k
 xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ matched to xcsa
 
 * DRIVER
-xmd drv o1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=169 ps=190 $ 100 uA common source, inverts o1 to drv
+* The diode takes a third of M1's current and the sink the rest, so drv has a gain of three
+* and the output stage's transconductance is three times that of a plain 1:1 mirror.
+xmd drv o1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=169 ps=190 $ 100 uA common source, gm/ID 13, inverts o1 to drv
 xdd drv drv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13.34 l=1 nf=2 ad=1.93 as=3.87 pd=14.8 ps=29.6 $ 33 uA diode, copied 1:3 by M1 and M2
 xds drv nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=26.8 l=2 nf=4 ad=3.9 as=5.9 pd=28.6 ps=42.9 $ 67 uA sink
 
 * COMPENSATION
-xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ Cc 2.5 pF, unity gain near 8 MHz in the channel
+xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ Cc 2.5 pF, unity gain near 8 MHz in the channel
 xrz cz out vss sky130_fd_pr__res_high_po w=1.41 l=3 $ Rz about 1 kohm, zero near 45 MHz
 
 * WIRE LOADS
