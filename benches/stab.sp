@@ -33,6 +33,12 @@ cwire_com com vss 200f
 rload out com {rload}
 cload out com {cload+1f}
 
+* DC PATH FOR THE OPERATING POINT
+* As in the pm bench: 32 ohm through 1 kH holds out and com together at DC, so that ngspice
+* finds the operating point at ss_cold, and carries a constant current over the window.
+rdc out ndc 32
+ldc ndc com 1000
+
 * KICKS
 * 40 fC into each o1, about 15 mV there, at 3 us for the channel and 5 us for the common output.
 ikick_channel 0 xchannel.xamp.xstage1.o1 pulse(0 2u 3u 2n 2n 18n 1)
