@@ -74,7 +74,7 @@ boffset offset_value 0 v=u(v(offset0)-{vlogic/2}) + 2*u(v(offset1)-{vlogic/2}) +
 bdecision decision 0 v=u(v(cmp_out)-{vlogic/2})
 
 .save v(code) v(decision) v(cmp_clk) v(cmp_en) v(done) v(rst_n) v(offset_value)
-.tran 0.5u 1.6m
+.tran 0.5u 2.2m
 
 * TIMING
 .meas tran release_time when v(rst_n)={vlogic/2} rise=1
@@ -92,8 +92,8 @@ bdecision decision 0 v=u(v(cmp_out)-{vlogic/2})
 .meas tran decision_b find v(decision) when v(cmp_clk)={vlogic/2} fall=14
 .meas tran code_a param='trial_a - decision_a'
 .meas tran code_b param='trial_b + decision_b - 1'
-.meas tran cal_code find v(code) at=1.59m
-.meas tran offset_code find v(offset_value) at=1.59m
+.meas tran cal_code find v(code) at=2.19m
+.meas tran offset_code find v(offset_value) at=2.19m
 
 * EXPECTED CODES
 .meas tran expected_a param='max(0, min(127, floor(64 + offset_true - cmp_offset/step)))'

@@ -3,7 +3,7 @@ smidgenull whole circuit: power-up, calibration with the logic, idle, then a 0.5
 .include circuits/lpf3.spice
 .include circuits/common_out.spice
 .include circuits/smidgenull.spice
-.param arms=0.5 tone_start=1.75m
+.param arms=0.5 tone_start=2.3m
 
 * SUPPLIES, RAMPED FROM 0 V IN 10 US
 vsupply vsup 0 pwl(0 0 10u {vdd})
@@ -58,7 +58,7 @@ cload out com 200p
 .options method=gear
 .control
 save src out com vdl done rst_n cmp_out cmp_clk swap cmp_en t0 t1 t2 t3 t4 t5 t6 offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 i(vsupply)
-tran 0.2u 2.05m 0 0.5u
+tran 0.2u 2.6m 0 0.5u
 let vdiff = v(out) - v(com)
 wrdata top_wave.txt vdiff v(cmp_clk) v(done)
 meas tran logic_level find v(vdl) at=100u
@@ -68,6 +68,44 @@ let half = logic_level / 2
 meas tran pre avg vdiff from=300u to=340u
 let offset_pre_mv = pre * 1e3
 echo "offset_pre_mv = $&offset_pre_mv"
+
+* SETTLING AT THE STROBES
+* The comparator's input switches open as cmp_clk rises, so each of the fourteen strobes
+* reads out - com over the 10 us before that edge. A strobe not found leaves the figure out.
+let strobe_error = 0
+let strobes_found = 0
+let strobe_last = 0
+let strobe_n = 1
+while strobe_n <= 14
+  let strobe_at = 0
+  meas tran strobe_at when v(cmp_clk)=$&half rise=$&strobe_n
+  if strobe_at > strobe_last
+    let window_from = strobe_at - 10u
+    let window_high = -1
+    let window_low = 1
+    meas tran window_high max vdiff from=$&window_from to=$&strobe_at
+    meas tran window_low min vdiff from=$&window_from to=$&strobe_at
+    let movement = window_high - window_low
+    if movement >= 0
+      let strobes_found = strobes_found + 1
+      if movement > strobe_error
+        let strobe_error = movement
+      end
+    end
+    let strobe_last = strobe_at
+  end
+  let strobe_n = strobe_n + 1
+end
+* A further strobe after the fourteenth would mean that the count above was off.
+let after_from = strobe_last + 25u
+let clock_after = 2 * logic_level
+meas tran clock_after max v(cmp_clk) from=$&after_from
+if strobes_found = 14 & clock_after < half
+  let strobe_error_mv = strobe_error * 1e3
+  echo "strobe_error_mv = $&strobe_error_mv"
+else
+  echo "strobes found: $&strobes_found of 14, no strobe_error_mv"
+end
 
 * AFTER DONE RISES
 meas tran done_at when v(done)=$&half rise=1
@@ -109,8 +147,8 @@ echo "offset_code = $&reported"
 
 * TONE GAIN OVER THE LAST TWO PERIODS
 let vin = v(src) - v(com)
-meas tran tone_rms rms vdiff from=1.85m to=2.05m
-meas tran input_rms rms vin from=1.85m to=2.05m
+meas tran tone_rms rms vdiff from=2.4m to=2.6m
+meas tran input_rms rms vin from=2.4m to=2.6m
 let gain_db = 20 * log10(tone_rms / input_rms)
 echo "gain_db = $&gain_db"
 .endc

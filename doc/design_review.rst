@@ -42,10 +42,10 @@ where that run is not built yet.
      - Trim steps reach the output through the noise gain and ring; an early strobe keeps
        a wrong decision.
      - high
-     - Code 64 held from reset; each trial held four cycles and strobed 70 us after the
-       change.
-     - offset_cal at every corner and sample (top bench). The print of the error at each
-       strobe at ss_cold is not built yet.
+     - Code 64 held from reset; each trial held six cycles and strobed 110 us after the
+       change. Four cycles, as first planned, left 0.32 mV of movement at ss_hot.
+     - offset_cal at every corner and sample (top bench), which also prints the error at
+       each strobe as strobe_error_mv.
    * - DR5
      - Two truncating searches leave up to one step after rounding, and transient runs
        have no comparator noise.

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module cal_ctrl #(
-    parameter int SETTLE_CYCLES = 4,
+    parameter int SETTLE_CYCLES = 6,
     parameter int WAIT_CYCLES = 16
 ) (
     input  logic       clk,

@@ -7,7 +7,7 @@ module cal_ctrl_cosim (
 );
 
     cal_ctrl #(
-        .SETTLE_CYCLES(4),
+        .SETTLE_CYCLES(6),
         .WAIT_CYCLES(16)
     ) logic_core (
         .clk    (inputs[2]),

@@ -21,12 +21,12 @@ def main(wave, picture):
     finished = time[np.argmax(done > 0.5 * done.max())] if np.any(done > 0.5 * done.max()) else None
     if finished is not None:
         calibration.axvline(finished, color="red", linewidth=0.8)
-    calibration.set_xlim(0.2, 1.75)
+    calibration.set_xlim(0.2, 2.3)
     calibration.set_ylim(-40, 40)
     calibration.set_ylabel("OUT - COM (mV)")
     calibration.set_title("Calibration at tt (grey: strobes, red: done), schematic")
 
-    window = time >= 1.7
+    window = time >= 2.25
     tone.plot(time[window], difference[window], linewidth=0.8)
     tone.set_xlabel("time (ms)")
     tone.set_ylabel("OUT - COM (V)")
