@@ -19,6 +19,17 @@ build/gmid/done: tools/gmid.py
 	$(PYTHON) tools/gmid.py
 	touch $@
 
+# LAYOUT
+.PHONY: layout layout-picture
+layout: build/layout/ab_core.gds
+
+build/layout/ab_core.gds: layout/ab_core.py
+	mkdir -p $(@D)
+	$(PYTHON) layout/ab_core.py $@
+
+layout-picture: build/layout/ab_core.gds
+	$(PYTHON) tools/plot_layout.py build/layout/ab_core.gds doc/ab_core_layout.png
+
 # BENCHES
 BENCH ?= top
 CORNER ?= tt
@@ -33,7 +44,7 @@ top: rtl
 
 # TESTS
 .PHONY: build test signoff pytest
-build: rtl gmid
+build: rtl gmid layout
 
 signoff: build
 	signoff run $(CONFIG)
