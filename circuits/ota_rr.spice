@@ -45,8 +45,8 @@ xdd drv drv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13.34 l=1 nf=2 ad=1.93 as=3.8
 xds drv nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=26.8 l=2 nf=4 ad=3.9 as=5.9 pd=28.6 ps=42.9 $ 67 uA sink
 
 * COMPENSATION
-xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ Cc 2.5 pF, unity gain near 8 MHz in the channel
-xrz cz out vss sky130_fd_pr__res_high_po w=1.41 l=3 $ Rz about 1 kohm, zero near 45 MHz
+xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ Cc 3.0 pF, against 200 pF and the Zobel, 6 MHz into 32 ohm at tt
+xrz cz out vss sky130_fd_pr__res_high_po w=1.41 l=3 $ Rz about 1 kohm, keeps the right-half-plane zero away
 
 * WIRE LOADS
 cwo1 o1 vss 10f
