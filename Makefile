@@ -46,8 +46,12 @@ top: rtl
 .PHONY: build test signoff pytest
 build: rtl gmid layout
 
+# Both configurations run even when the first fails, and either failure fails the target.
 signoff: build
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/smidgenull.toml || status=1; \
+	signoff run signoff/ab_core.toml || status=1; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
