@@ -89,5 +89,71 @@ where that run is not built yet.
        corner or listed crossing pairs slow with hot.
      - high
      - Mp and Mn sized for 31 mA with 0.5 V across them at ss, 85 C and 3.0 V.
-     - Row thd_slow_hot of the project's own configuration: thd at 0.7 Vrms, ss with
-       res and cap high, 85 C, 3.0 V.
+     - The locked corner ss_hot (ss, 2.7 V, 85 C, res and cap high) carries every row;
+       thd_0v7 at 3.0 V there gives -73.2 dB on the schematic. The project's own row
+       thd_slow_hot was dropped, since ss_hot covers it.
+
+Second round
+------------
+
+A second reading after the first circuit found the cases below. Figures before the fix
+come from that reading; figures after it come from the runs named in the last column, on
+the schematic with the drawn ab_core extracted, unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - DR11
+     - Noise at ss and 85 C was 23.5 uV against 20 uV, from first-stage flicker (the mirror
+       sinks) and the filter resistors.
+     - high
+     - Mirror sinks four times larger with bypassed degeneration, filter impedance divided
+       by 2.25 (1350 pF of MIM). The split is in doc/noise.rst.
+     - noise row at every corner; 17.5 uV at ss_hot.
+   * - DR12
+     - With a diode-loaded 1:1 driver the crossover moved from 4.8 MHz into 32 ohm to
+       12 MHz with the jack open, 18 deg of margin at tt and 5.6 deg at ff_hot.
+     - high
+     - Driver with a voltage gain of three (1:3 diode and a sink), Cc 3.0 pF, a Zobel leaf
+       at each output. doc/compensation.rst.
+     - pm_open_channel, pm_open_common, pm_300_channel and pm_300_common at every corner;
+       64.7 deg worst (channel, open, ff_hot).
+   * - DR13
+     - The loop-gain budget could not be met, and THD at 0.5 Vrms, 2.7 V, ss_cold had
+       0.3 dB of margin.
+     - high
+     - Output stage linearity from the higher Gm2; loop gain at 30 kHz 27.0 dB at ss_cold
+       into 32 ohm, 1 dB short of the restated 28 dB budget.
+     - thd rows at every corner (-69.8 dB worst, ss_cold, 2.7 V, 0.5 Vrms); thd_extracted
+       in the drawn core's configuration. The model's agreement goal is not built yet.
+   * - DR14
+     - The iq bench's 0.5 us step could not see a ring near 10 to 14 MHz.
+     - medium
+     - stab bench: a 40 fC kick into each o1 and a 2 ns step, with the jack open and with
+       32 ohm and 200 pF. It found a rail-to-rail 35 MHz oscillation of the inner Miller
+       loop that the pm bench reported as 78 deg of margin.
+     - ring_open, ring_open_before and ring_32 at every corner; planted fault
+       opamp_without_zobel.
+   * - DR15
+     - The driver had no current limit: 4.1 mA peak from vss when out clips.
+     - medium
+     - Not fixed. The higher-gain driver brings it to 2.46 mA; a cascode limiter gave
+       1.0 mA but no operating point at ss_cold, and was taken out.
+     - thd bench prints ivss_peak_ma; open in signoff/pending as driver_current_limit.
+   * - DR16
+     - The Zobel network was 16 ohm, not 25 ohm, and acts as 100 pF between 5 and 20 MHz.
+     - low
+     - Kept, since the inner loop needs it with the jack open, as its own leaf zobel
+       outside the drawn core; its comment gives 16 ohm.
+     - stab bench with and without it (the planted fault removes it).
+   * - DR17
+     - Out - com still moved 0.19 mV in the 10 us before a strobe at ss_cold.
+     - medium
+     - SETTLE_CYCLES of 6. Five left 0.059 mV at ss_hot.
+     - strobe_error row at every corner (0.011 mV worst, ss_hot); offset_cal.

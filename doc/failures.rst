@@ -100,3 +100,70 @@ of the named bench or from scratch decks of the block alone, as stated.
        bench, which integrates with gear, showed no such burst at any corner, and neither
        did the top bench once it used gear.
      - The top bench integrates with gear, like the thd bench.
+
+Second round
+------------
+
+Each failure below was met while the compensation was redesigned, the noise lowered, the
+calibration settled and the output core drawn. Figures come from the named bench on the
+schematic, or from scratch decks made from its run folder, as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - no.
+     - failure
+     - cause
+     - fix
+   * - 13
+     - With the driver's gain raised to three and no Zobel, an idle transient at ss_cold
+       swung out and com rail to rail at 35 MHz, while the pm bench gave 59 to 78 deg.
+     - The inner Miller loop (out, Cc, o1, the output stage) crosses over far above the
+       output stage's poles when nothing loads the output. The double injection breaks
+       the loop outside Cc, so an unstable inner loop hides in its phase margin. With the
+       headphone's 200 pF between out and com, both outputs swing together and the
+       capacitor carries nothing.
+     - A Zobel leaf (16 ohm, 100 pF to vsso) at each output, and the stab bench with its
+       kick and 2 ns step. Failure 12 of the first round, 34 MHz bursts in the top bench
+       blamed on trapezoidal integration, was most likely the same loop, made marginal by
+       the tone; gear's damping hid it.
+   * - 14
+     - ngspice found no operating point at ss_cold in the pm bench with 300 ohm or no
+       load, and then none with 32 ohm once a cascode limiter was added to the driver.
+     - Gmin and source stepping both failed; the transient fallback stopped after 10 us in
+       an unsettled state and gave meaningless margins.
+     - A 32 ohm path through 1 kH between out and com in the pm and stab benches; the
+       limiter was taken out of the driver (see DR15).
+   * - 15
+     - Rz of 2 and 3 kohm lifted the open-load loop gain above 0 dB again near 30 to
+       40 MHz at ff_hot (pm bench).
+     - The lower zero raised the loop gain in the band of the output stage's own poles.
+     - Rz kept near 1 kohm, Cc raised from 2.5 to 3.0 pF.
+   * - 16
+     - Cc of 2.5 pF with the Zobel gave 36 deg (channel) and 22 deg (common) with the jack
+       open at ff_hot.
+     - The Zobel's 100 pF adds to the 200 pF and lowers the output pole.
+     - Cc 3.0 pF: 64.7 deg worst.
+   * - 17
+     - Mirror sinks nine times larger cut the noise to 21.1 uV at ss_hot but cost 11 to
+       13 deg of margin at tt.
+     - Gate capacitance at o1x, a high-impedance node because of the degeneration.
+     - Four times the area, with a 10 pF bypass across each degeneration resistor.
+   * - 18
+     - Degeneration doubled to 80 kohm put xca in triode at ss_hot, and an xcpd of 2 um
+       left the fold sources 0.06 V of margin there.
+     - o1x rose by I R; the cascode gate set the fold sources' drain voltage.
+     - 60 kohm and xcpd at 1.6 um.
+   * - 19
+     - Four settle cycles left 0.32 mV of movement before a strobe at ss_hot, and the
+       search loaded 63 instead of 64 there; five left 0.059 mV.
+     - The trim step rings through the filter's noise gain near 23 kHz with about 12 us of
+       decay at ss_hot. A single RC pole in the trim path does not shorten the ring.
+     - SETTLE_CYCLES of 6 (110 us): 0.011 mV.
+   * - 20
+     - First DRC of the drawn core: KLayout li.5 and Magic licon.7 and li.5 errors at the
+       corners of the tap rings.
+     - Contacts on the rings' horizontal sides ran to the ends and left 0.06 um of tap and
+       li1 beyond them.
+     - Those contacts stop 0.12 um from each side's ends.
