@@ -289,6 +289,329 @@ with ``done`` at 2.15 ms, 106 cycles after reset
 (``signoff sim signoff/smidgenull.toml cosim --corner tt``). The stand-in lives in that bench
 only; no row uses it.
 
+Crossings
+---------
+
+The specification asks for each block's shortest bench once, outside CI, at the crossings
+that its ranges allow but no locked corner pairs. We ran them on this revision with the
+output core ab_core simulated from its extracted layout (build/layout/ab_core.gds,
+capacitance only) and every other block from its schematic, without mismatch except in the
+THD spot check. Every command below starts with ``signoff sim signoff/smidgenull.toml``,
+shortened here to ``sim``, and ``--samples 0`` was given to iq and top so that only their
+unsampled rows ran. vlogic was moved only where the deck uses it, since the tool refuses
+an ``--at`` key that a deck never reads.
+
+Slow and cold at the highest supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is ss at -20 C with vdd 3.6 V, res and cap high and vlogic 1.62 V, run as ss_cold
+with ``--at vdd=3.6``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - figure
+     - value
+     - limit
+     - met
+   * - ``sim lsup --corner ss_cold --at vdd=3.6``
+     - delay rise / fall, margin
+     - 2.98 / 5.27 ns, 7.7
+     - no row
+     - not judged
+   * - ``sim startup --corner ss_cold --at vdd=3.6``
+     - iref_ua at tramp 10 us / 1 ms
+     - 7.44 / 7.45
+     - at least 2.5
+     - yes
+   * - ``sim pm --corner ss_cold --at vdd=3.6``
+     - pm channel / common, 32 ohm
+     - 72.2 / 73.1 deg
+     - at least 50
+     - yes
+   * - same run
+     - pm channel / common, open
+     - 72.2 / 78.6 deg
+     - at least 50
+     - yes
+   * - same run
+     - pm channel / common, 300 ohm
+     - 72.3 / 77.7 deg
+     - at least 50
+     - yes
+   * - ``sim stab --corner ss_cold --at vdd=3.6``
+     - ring_diff_mv open / 32 ohm
+     - 0.032 / 0.032
+     - at most 1
+     - yes
+   * - same run
+     - ring_before_mv
+     - 1.4e-8
+     - at most 1
+     - yes
+   * - ``sim iq --corner ss_cold --at vdd=3.6 --samples 0``
+     - iq channel / common
+     - 341 / 341 uA
+     - 150 to 600
+     - yes
+   * - ``sim thd --corner ss_cold --at vdd=3.6 --at arms=0.7``
+     - thd_db
+     - -74.7 dB
+     - at most -60
+     - yes
+   * - ``sim top --corner ss_cold --at vdd=3.6 --samples 0``
+     - gain_db, idd_ma
+     - +0.03 dB, 1.39 mA
+     - ±0.5 dB, idd judged at tt only
+     - yes
+   * - same run
+     - offset_mv, strobe_error_mv
+     - -0.37 mV, 0.0046 mV
+     - ±1 mV, at most 0.05 mV
+     - yes
+
+Fast and hot at the lowest supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is ff at 85 C with vdd 2.7 V, res and cap low and vlogic 1.62 V, run as ff_hot with
+``--at vdd=2.7``, and with ``--at vlogic=1.62`` for the benches that use vlogic (lsup, cmp,
+thd and top).
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - figure
+     - value
+     - limit
+     - met
+   * - ``sim startup --corner ff_hot --at vdd=2.7``
+     - iref_ua at tramp 10 us / 1 ms
+     - 13.7 / 13.7
+     - at least 2.5
+     - yes
+   * - ``sim pm --corner ff_hot --at vdd=2.7``
+     - pm channel / common, 32 ohm
+     - 66.6 / 67.6 deg
+     - at least 50
+     - yes
+   * - same run
+     - pm channel / common, open
+     - 63.7 / 72.7 deg
+     - at least 50
+     - yes
+   * - same run
+     - pm channel / common, 300 ohm
+     - 64.5 / 71.8 deg
+     - at least 50
+     - yes
+   * - ``sim stab --corner ff_hot --at vdd=2.7``
+     - ring_diff_mv open / 32 ohm
+     - 0.052 / 0.052
+     - at most 1
+     - yes
+   * - same run
+     - ring_before_mv
+     - 8.7e-9
+     - at most 1
+     - yes
+   * - ``sim iq --corner ff_hot --at vdd=2.7 --samples 0``
+     - iq channel / common
+     - 456 / 456 uA
+     - 150 to 600
+     - yes
+   * - ``sim thd --corner ff_hot --at vdd=2.7 --at vlogic=1.62 --at arms=0.5``
+     - thd_db
+     - -76.6 dB
+     - at most -60
+     - yes
+   * - ``sim cmp --corner ff_hot --at vdd=2.7 --at vlogic=1.62``
+     - wrong decisions, hold errors
+     - 0, 0
+     - no row
+     - not judged
+   * - same run
+     - kickback out / com, offset, clk to q
+     - 0.12 / 0.12 mV, +0.25 mV, 109 ns
+     - no row
+     - not judged
+   * - ``sim lsup --corner ff_hot --at vdd=2.7 --at vlogic=1.62``
+     - delay rise / fall, margin, idle
+     - 1.14 / 3.99 ns, 16.2, 0.42 nA
+     - no row
+     - not judged
+   * - ``sim top --corner ff_hot --at vdd=2.7 --at vlogic=1.62 --samples 0``
+     - gain_db, idd_ma, offset_mv
+     - +0.02 dB, 2.08 mA, -0.02 mV
+     - ±0.5 dB, idd judged at tt only, ±1 mV
+     - yes
+   * - same run
+     - strobe_error_mv
+     - 0.00007 mV
+     - at most 0.05 mV
+     - miss, not measured
+
+The strobe_error row is a miss at this crossing only because the tool could not judge it.
+The value lies far inside the limit, and the tool reported it as not measured, saying that
+a figure so far below its limit seems not to be printed in mV. The same happened in
+``sim top --corner tt --samples 0`` (0.00042 mV). The top bench needs
+``as_printed = ["strobe_error_mv"]`` in the configuration, which was not changed here.
+
+Passives against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tool cannot move res and cap off a corner. ``--at res=high`` is taken as a deck
+parameter and refused, because no deck reads ``{res}``, and ``-D`` only sets entries of
+``[vars]``, which this configuration has none of. The locked corners pair fast devices with
+low passives and slow devices with high passives. Moving ff_hot to -20 C or ss_hot to 3.6 V
+changes only temperature or supply and leaves that pairing as it is, so neither is a
+crossing.
+
+We therefore copied each run folder that ``sim ac``, ``sim noise`` and ``sim pm`` made at
+ff_hot, ss_cold and ss_hot, changed only the kit's include lines of its header
+(parameters_res, parameters_cap and the rescap files) to the opposite passive corner, with
+its first comment line saying so, and
+ran that copy with ngspice in batch mode with the tool's own start-up file (one thread).
+These scratch copies live under build/ and are not committed. The locked-corner runs are
+given beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices, supply, temperature
+     - passives
+     - droop (dB)
+     - noise (uVrms)
+     - pm channel / common, 32 ohm (deg)
+     - pm channel / common, open (deg)
+     - pm channel / common, 300 ohm (deg)
+   * - ff, 3.6 V, 85 C
+     - low (ff_hot)
+     - 0.010
+     - 12.8
+     - 67.0 / 69.0
+     - 64.7 / 73.9
+     - 65.2 / 73.1
+   * - ff, 3.6 V, 85 C
+     - high (copy)
+     - 0.686
+     - 17.2
+     - 72.7 / 73.5
+     - 73.5 / 79.4
+     - 73.5 / 78.4
+   * - ss, 2.7 V, -20 C
+     - high (ss_cold)
+     - 0.436
+     - 14.5
+     - 72.6 / 72.1
+     - 72.1 / 77.9
+     - 72.4 / 76.8
+   * - ss, 2.7 V, -20 C
+     - low (copy)
+     - -0.010
+     - 11.2
+     - 67.4 / 66.8
+     - 63.1 / 72.0
+     - 64.2 / 71.2
+   * - ss, 2.7 V, 85 C
+     - high (ss_hot)
+     - 0.617
+     - 17.5
+     - 72.3 / 71.9
+     - 71.3 / 77.8
+     - 71.8 / 76.7
+   * - ss, 2.7 V, 85 C
+     - low (copy)
+     - -0.001
+     - 13.2
+     - 66.8 / 67.1
+     - 63.3 / 72.0
+     - 64.3 / 71.1
+
+Every figure meets its row (droop at most 1 dB, noise at most 20 uVrms, phase margin at
+least 50 degrees). The passives set droop and noise, and ss_hot stays the worst for both.
+The lowest phase margin, 63.1 degrees on the open jack, comes with low passives whatever
+the devices. In the ss copy at -20 C with 32 ohm, gmin and source stepping both failed
+in every one of the four ac analyses, and ngspice took its operating point from a
+transient. The pm bench holds no latch, and the margins follow the trend of the other
+low-passive runs, but that operating point was not checked further.
+
+Whole circuit with a 1 ms supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The top bench ramps vsupply and vlogic in 10 us and has no parameter for the ramp. We
+copied the run folders of ``sim top --corner tt --samples 0`` and
+``sim top --corner ss_cold --samples 0``, ramped both supplies over 1 ms, released rst_n at
+1.025 ms (25 us after the ramp, as in the bench) and moved the tone, the run's end and every
+fixed measuring window 0.99 ms later. The copies were run with ngspice as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ramp
+     - offset_mv
+     - strobe_error_mv
+     - done (us)
+     - cal_code
+     - gain_db
+     - idd_ma
+   * - tt
+     - 10 us (tool)
+     - -0.364
+     - 0.00042
+     - 2150
+     - 63
+     - +0.028
+     - 1.58
+   * - tt
+     - 1 ms (copy)
+     - -0.364
+     - 0.00042
+     - 3130
+     - 63
+     - +0.028
+     - 1.58
+   * - ss_cold
+     - 10 us (tool)
+     - -0.445
+     - 0.0056
+     - 2150
+     - 63
+     - +0.033
+     - 1.09
+   * - ss_cold
+     - 1 ms (copy)
+     - -0.445
+     - 0.0056
+     - 3130
+     - 63
+     - +0.033
+     - 1.09
+
+With the slow ramp the calibration gives the same code and the same figures, and ends
+980 us later, which is the later reset less half a clock period. The offset meets the
+±1 mV row. At ss_cold it is just inside the ±0.5 mV stretch, as with the 10 us ramp.
+
+THD with mismatch
+~~~~~~~~~~~~~~~~~
+
+The thd bench has no sampled row, but ``--samples`` still gives it samples, so
+``sim thd --corner ss_cold --at vdd=3.0 --at arms=0.7 --samples 10 -j 1`` ran the nominal
+case and ten mismatch samples. It was run on one core, not three, to stay within two runs
+at once. The nominal THD was -73.8 dB. Over the samples THD lay between -74.9 and -73.3 dB
+(sigma 0.57 dB), H3 between -77.1 and -75.5 dB, and H2 between -109.9 and -102.5 dB. Every
+sample meets the -60 dB row.
+
+Crossing run times
+~~~~~~~~~~~~~~~~~~
+
+Wall time of each command above on one thread, with the extracted core: lsup and startup
+under 3 s, iq 6 to 10 s, ac and noise about 8 s, pm and stab 14 to 19 s for their three or
+two loads, cmp 20 s, thd about 40 s, top 85 to 105 s, and 208 s and 105 s for the 1 ms top
+copies at tt and ss_cold. The sampled thd run took 451 s for eleven runs.
+
 Run times
 ---------
 
