@@ -18,9 +18,9 @@ xm4 b ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=12 ad=6.96 as=8.12 
 * ADAPTIVE LOADS
 * Cascoded diodes that mirror into Mp and Mn at quiescence and limit near four times aI,
 * so that at large signal node A or B leaves the diode and swings to drive the output device.
-xm5 ya a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=168 l=0.5 nf=8 ad=24.4 as=30.5 pd=173 ps=216 $ aI = 20 uA, 1/7.1 of Mp for 300 uA with its lower drain voltage
+xm5 ya a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=196 l=0.5 nf=10 ad=28.4 as=34.1 pd=199 ps=239 $ aI = 20 uA, 1/6.1 of Mp for 300 uA at tt with its lower drain voltage, 500 uA at ff_hot
 xm7 a vb1 ya vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limiter, strong inversion, passes about 4 aI
-xm6 zb b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=56 l=0.5 nf=4 ad=8.1 as=12.2 pd=61.2 ps=88.3 $ aI = 20 uA, 1/7.5 of Mn for 300 uA
+xm6 zb b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=9.4 as=14.2 pd=71 ps=102 $ aI = 20 uA, 1/6.5 of Mn for 300 uA at tt
 xm8 b vb2 zb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limiter, strong inversion, passes about 4 aI
 
 * OUTPUT DEVICES
