@@ -37,7 +37,7 @@ rload out com {rload}
 cload out com {cload}
 
 * DC PATH FOR THE OPERATING POINT
-* ngspice finds no operating point at ss_cold once the load is 300 ohm or open, so 32 ohm
+* ngspice finds no operating point at ss_cold once the load is 300 ohm or open, so 50 ohm
 * through 1 kH holds out and com together at DC and is open from 100 Hz up.
 rdc out ndc 50
 ldc ndc com 1000

@@ -34,7 +34,7 @@ rload out com {rload}
 cload out com {cload+1f}
 
 * DC PATH FOR THE OPERATING POINT
-* As in the pm bench: 32 ohm through 1 kH holds out and com together at DC, so that ngspice
+* Like the pm bench, 32 ohm through 1 kH holds out and com together at DC, so that ngspice
 * finds the operating point at ss_cold, and carries a constant current over the window.
 rdc out ndc 32
 ldc ndc com 1000

@@ -170,7 +170,7 @@ What the benches can show
   reads as settled. Its ripple is a check on gross faults only.
 
 Both ac benches (pm and stab) need an operating point, and ngspice found none at ss_cold
-with 300 ohm or no load. A 32 ohm path through 1 kH between out and com holds them
+with 300 ohm or no load. A 50 ohm path through 1 kH between out and com holds them
 together at DC and is open above 100 Hz.
 
 Current at clipping
@@ -181,3 +181,14 @@ prints a peak of 2.46 mA from vss against 0.97 mA at 0.7 Vrms (4.1 mA before). A
 limiter in series with xmd (limit at 2.5 times its quiescent current) brought the clipping
 peak to 1.0 mA, but ngspice then found no operating point at ss_cold in any ac bench, so
 it was taken out. This stays open in signoff/pending.
+
+Open after this revision
+------------------------
+
+- After M5 and M6 were widened to bring the quiescent current to 306 uA at tt (500 uA at
+  ff_hot), the pm table above was not rerun at every corner. A rerun at ss_cold with 32 ohm
+  fell back to ngspice's transient operating point and gave 2.8 MHz and 25.7 dB, which we
+  do not trust; with the DC path at 50 ohm instead of 32 ohm no run at ss_cold fell back.
+  The pm rows of the next whole run decide these figures.
+- Cables above 300 pF between out and com are outside what the op-amp holds: 51.9 deg
+  with 300 pF alone at ff_hot (row pm_cable_channel), 46 deg with 400 pF, 14 deg with 1 nF.
