@@ -157,3 +157,55 @@ the schematic with the drawn ab_core extracted, unless stated.
      - medium
      - SETTLE_CYCLES of 6. Five left 0.059 mV at ss_hot.
      - strobe_error row at every corner (0.011 mV worst, ss_hot); offset_cal.
+
+Review of the compensation change
+---------------------------------
+
+A reader with no part in the change read the specification and doc/compensation.rst,
+opened the circuits and benches it names, and worked the cases below with
+``signoff sim signoff/smidgenull.toml BENCH`` runs (drawn core extracted, other blocks
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - CR1
+     - Quiescent current over 600 uA at ff_hot under mismatch: 620 uA in one of 10 iq
+       samples, 568 uA without mismatch.
+     - high
+     - M5 and M6 widened (196 and 65 um): 306 uA at tt, 500 uA at ff_hot, 194 uA at
+       ss_cold without mismatch; 444 to 534 uA over 10 samples at ff_hot.
+     - iq_channel and iq_common with their samples.
+   * - CR2
+     - No margin above 200 pF of cable: 46 deg with 400 pF alone and 14 deg with 1 nF at
+       ff_hot; the kick bench rings at 2 nF.
+     - medium
+     - 300 pF stated as the largest cable.
+     - pm_cable_channel and pm_cable_common (51.9 deg at ff_hot).
+   * - CR3
+     - The clipping current was quoted only at 2.7 V; at 3.6 V and 1.4 Vrms it is 3.92 mA.
+     - low
+     - Both figures in signoff/pending under driver_current_limit.
+     - thd bench prints ivss_peak_ma.
+   * - CR4
+     - strobe_error read as not measured at tt, where the figure is 0.00042 mV.
+     - low
+     - The top bench declares strobe_error_mv as printed.
+     - strobe_error row.
+   * - CR5
+     - The note gave no area for the Zobels: 0.100 mm2 of MIM for the two, and their wiring
+       resistance is not budgeted against 14 ohm at ff_hot.
+     - low
+     - Recorded here; the Zobel stays a schematic leaf.
+     - none yet.
+
+The reader also recomputed the Zobel's resistance (14.2 to 18.6 ohm over the corners), Rz
+(860 to 1120 ohm), Cc (3.0 pF), the sink's independence from the quiescent current, the
+worst THD (-69.7 dB) and the slew rate (about 3 V/us), and ran a 20 us ramp and a 30 pC
+kick at ff_hot without a ring. The pm table, Gm2 and the pole figures were not rerun.
