@@ -25,9 +25,10 @@ searches.
 | block | file | what it is |
 |---|---|---|
 | bias_gm | circuits/bias_gm.spice | constant-gm beta multiplier on res_high_po with start-up, three 10 uA sinks |
-| ota_rr | circuits/ota_rr.spice | NMOS and PMOS input pairs, folded cascode, current-mode driver, Cc and Rz |
-| ab_core | circuits/ab_core.spice | M1 to M8 adaptive-load buffer (a = 0.25), Mp and Mn, output Zobel network |
-| lpf_rc | circuits/lpf_rc.spice | R1 C1 pole and multiple-feedback biquad, 600 pF of MIM |
+| ota_rr | circuits/ota_rr.spice | NMOS and PMOS input pairs, folded cascode, driver with a gain of three, Cc and Rz |
+| ab_core | circuits/ab_core.spice, layout/ab_core.py | M1 to M8 adaptive-load buffer (a = 0.25), Mp and Mn, MOS only, drawn |
+| zobel | circuits/zobel.spice | 16 ohm and 100 pF from each op-amp's output to vsso |
+| lpf_rc | circuits/lpf_rc.spice | R1 C1 pole and multiple-feedback biquad, 1350 pF of MIM |
 | vmid | circuits/vmid.spice | two PMOS diodes in their own wells and an RC filter |
 | trim_dac | circuits/trim_dac.spice | 7-bit binary current-steering DAC, code 64 at mid-scale |
 | ls_up | circuits/ls_up.spice | 1.8 V to vdd level shifter |
@@ -37,6 +38,14 @@ searches.
 opamp_ab, lpf3, common_out and smidgenull are parents that hold only instances.
 
 ## Results
+
+The table below is from the first circuit, three corners, schematic, and is out of date.
+This revision's compensation, its figures at four corners and the crossings are in
+doc/compensation.rst, doc/noise.rst, doc/benches.rst and doc/layout.rst, from single-bench
+runs with the drawn core extracted. The whole signoff run has not been made on this
+revision (signoff/pending, whole_run).
+
+![ab_core layout](doc/ab_core_layout.png)
 
 Every figure below is from the schematic (transistors, junction areas and estimated wire
 loads, no layout), run with `signoff sim signoff/smidgenull.toml BENCH --corner C` on this
