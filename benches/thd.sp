@@ -3,6 +3,17 @@ smidgenull thd at 10 kHz into 32 ohm and 200 pF
 .include circuits/lpf3.spice
 .include circuits/common_out.spice
 .include circuits/smidgenull.spice
+* LEAF BLOCKS: signoff supplies every cell that a configuration lists and drops
+* these copies; the output core's configuration lists ab_core alone, so there the
+* other blocks come from these schematics
+.include circuits/bias_gm.spice
+.include circuits/ota_rr.spice
+.include circuits/zobel.spice
+.include circuits/lpf_rc.spice
+.include circuits/vmid.spice
+.include circuits/trim_dac.spice
+.include circuits/ls_up.spice
+.include circuits/cmp_sa.spice
 .param arms=0.7
 
 .include benches/idle.inc

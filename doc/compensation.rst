@@ -46,10 +46,11 @@ so we kept the smaller one.
 Crossover and phase margin
 --------------------------
 
-From ``build/scratch/pm3.sh``-style runs of ``signoff sim signoff/smidgenull.toml pm
---corner C --at rload=R`` on this revision, with the drawn core extracted and the other
-blocks schematic. Open is 200 pF alone between out and com. Channel and common loops, with
-the channel's loop gain at 30 kHz.
+From the pm bench's runs in the CI run of this revision (``signoff run
+signoff/smidgenull.toml`` through ``.ci/run``, run logs of the pm rows), with the drawn
+core extracted and the other blocks schematic, no mismatch. Open is the load capacitance
+alone between out and com. Channel and common loops, with the channel's loop gain at
+30 kHz. No run fell back to ngspice's transient operating point.
 
 .. list-table::
    :header-rows: 1
@@ -63,95 +64,124 @@ the channel's loop gain at 30 kHz.
      - loop gain at 30 kHz (dB)
    * - tt
      - 32 ohm, 200 pF
-     - 69.7
-     - 6.0
-     - 70.4
-     - 7.3
-     - 30.9
+     - 69.0
+     - 5.8
+     - 69.4
+     - 7.1
+     - 30.6
    * - tt
      - 300 ohm, 200 pF
-     - 68.5
+     - 66.6
      - 8.5
-     - 74.8
-     - 8.5
-     - 32.8
+     - 73.4
+     - 8.6
+     - 32.7
    * - tt
-     - open
-     - 68.0
-     - 9.0
-     - 75.7
-     - 8.7
+     - open, 200 pF
+     - 65.7
+     - 9.1
+     - 74.3
+     - 8.8
+     - 33.0
+   * - tt
+     - open, 300 pF
+     - 57.2
+     - 9.5
+     - 69.3
+     - 9.4
      - 33.0
    * - ss_cold
      - 32 ohm, 200 pF
-     - 72.6
-     - 3.9
-     - 72.1
-     - 4.9
-     - 27.0
+     - 72.0
+     - 3.7
+     - 71.1
+     - 4.8
+     - 26.7
    * - ss_cold
      - 300 ohm, 200 pF
-     - 72.4
+     - 70.8
      - 5.7
-     - 76.8
+     - 75.7
      - 5.8
-     - 29.3
+     - 29.2
    * - ss_cold
-     - open
-     - 72.1
+     - open, 200 pF
+     - 70.1
      - 6.1
-     - 77.9
-     - 5.9
+     - 76.8
+     - 6.0
+     - 29.6
+   * - ss_cold
+     - open, 300 pF
+     - 63.8
+     - 6.3
+     - 73.6
+     - 6.3
      - 29.6
    * - ff_hot
      - 32 ohm, 200 pF
-     - 67.0
-     - 8.4
-     - 69.0
-     - 9.9
-     - 35.0
+     - 66.2
+     - 8.1
+     - 67.8
+     - 9.7
+     - 34.8
    * - ff_hot
      - 300 ohm, 200 pF
-     - 65.2
+     - 63.2
      - 11.4
-     - 73.1
-     - 11.3
+     - 71.6
+     - 11.5
      - 36.6
    * - ff_hot
-     - open
-     - 64.7
-     - 12.0
-     - 73.9
-     - 11.6
+     - open, 200 pF
+     - 62.1
+     - 12.2
+     - 72.4
+     - 11.8
+     - 36.8
+   * - ff_hot
+     - open, 300 pF
+     - 51.9
+     - 12.9
+     - 65.5
+     - 12.9
      - 36.8
    * - ss_hot
      - 32 ohm, 200 pF
-     - 72.3
-     - 4.0
-     - 71.9
-     - 5.0
-     - 27.3
+     - 71.8
+     - 3.8
+     - 71.0
+     - 4.9
+     - 27.0
    * - ss_hot
      - 300 ohm, 200 pF
-     - 71.8
+     - 70.0
      - 5.9
-     - 76.7
+     - 75.4
      - 6.1
-     - 29.8
+     - 29.7
    * - ss_hot
-     - open
-     - 71.3
-     - 6.4
-     - 77.8
-     - 6.2
+     - open, 200 pF
+     - 69.1
+     - 6.5
+     - 76.5
+     - 6.3
+     - 30.1
+   * - ss_hot
+     - open, 300 pF
+     - 61.7
+     - 6.7
+     - 72.5
+     - 6.6
      - 30.1
 
-The crossover now moves by a factor of 1.5 to 1.6 between 32 ohm and open, against 2.6
-before. Every case holds 55 deg. The loop gain at 30 kHz into 32 ohm is 27.0 dB at
-ss_cold, 1 dB short of the 28 dB that the plan's budget asks. We did not close that gap
-with a smaller Cc, since 2.5 pF leaves 36 deg open at ff_hot with the Zobel in place. The
-THD rows keep 9.8 dB of margin at their worst case (ss_cold, 2.7 V, 0.5 Vrms, -69.8 dB),
-because the second stage's linearity improved with its gain.
+The crossover moves by a factor of 1.5 to 1.6 between 32 ohm and open with 200 pF, against 2.6
+before. Every case with 200 pF holds 55 deg (62.1 deg worst, channel, open, ff_hot). The
+loop gain at 30 kHz into 32 ohm is 26.7 dB at ss_cold and 27.0 dB at ss_hot, 1.3 dB short
+of the 28 dB that the plan's budget asks. We did not close that gap with a smaller Cc,
+since 2.5 pF leaves 36 deg open at ff_hot with the Zobel in place. The THD rows keep
+9.8 dB of margin at their worst case (ss_cold, 2.7 V, 0.5 Vrms, -69.8 dB), because the
+second stage's linearity improved with its gain.
 
 What the benches can show
 -------------------------
@@ -185,10 +215,6 @@ it was taken out. This stays open in signoff/pending.
 Open after this revision
 ------------------------
 
-- After M5 and M6 were widened to bring the quiescent current to 306 uA at tt (500 uA at
-  ff_hot), the pm table above was not rerun at every corner. A rerun at ss_cold with 32 ohm
-  fell back to ngspice's transient operating point and gave 2.8 MHz and 25.7 dB, which we
-  do not trust; with the DC path at 50 ohm instead of 32 ohm no run at ss_cold fell back.
-  The pm rows of the next whole run decide these figures.
+- The loop gain at 30 kHz stays 1.3 dB under the plan's 28 dB budget at ss_cold (above).
 - Cables above 300 pF between out and com are outside what the op-amp holds: 51.9 deg
   with 300 pF alone at ff_hot (row pm_cable_channel), 46 deg with 400 pF, 14 deg with 1 nF.

@@ -30,8 +30,8 @@ where that run is not built yet.
      - high
      - Inverting single-amplifier filter with the op-amp's inputs and the filter
        capacitors at com.
-     - thd rows at every corner. The mismatch spot check of thd at ss_cold belongs to the
-       crossings run, which is not run yet.
+     - thd rows at every corner. The mismatch spot check at ss_cold (ten samples, -74.9
+       to -73.3 dB) is in the crossings section of the bench notes.
    * - DR3
      - The THD budget used open-loop gain instead of gain over the filter's noise gain.
      - high
@@ -70,14 +70,14 @@ where that run is not built yet.
      - Calibration started before com had settled, and a 1 ms ramp ended below 2.7 V.
      - medium
      - WAIT_CYCLES = 16; rst_n released once the supplies are good.
-     - offset_cal. The top bench with a 1 ms ramp belongs to the crossings run, which is
-       not run yet.
+     - offset_cal. The top bench with a 1 ms ramp, run as a copy of the tool's run folder
+       at tt and ss_cold, gave the same code and offset (bench notes, crossings).
    * - DR9
      - The level shifters' hardest case (ss, -20 C, 3.6 V, vlogic 1.62 V) is never switched.
      - medium
      - ls_up sized with margin 2 there.
-     - lsup bench at that crossing (margin 7.7). The top bench at that crossing is not run
-       yet.
+     - lsup bench at that crossing (margin 7.7), and the top bench at ss_cold with 3.6 V
+       (bench notes, crossings).
    * - DR10
      - The CPU table undercounted the longer calibration and the logic runs.
      - medium
@@ -128,10 +128,10 @@ the schematic with the drawn ab_core extracted, unless stated.
      - The loop-gain budget could not be met, and THD at 0.5 Vrms, 2.7 V, ss_cold had
        0.3 dB of margin.
      - high
-     - Output stage linearity from the higher Gm2; loop gain at 30 kHz 27.0 dB at ss_cold
-       into 32 ohm, 1 dB short of the restated 28 dB budget.
+     - Output stage linearity from the higher Gm2; loop gain at 30 kHz 26.7 dB at ss_cold
+       into 32 ohm (CI run), 1.3 dB short of the restated 28 dB budget.
      - thd rows at every corner (-69.8 dB worst, ss_cold, 2.7 V, 0.5 Vrms); thd_extracted
-       in the drawn core's configuration. The model's agreement goal is not built yet.
+       in the drawn core's configuration (-74.0 and -73.3 dB). The model's agreement goal is not built yet.
    * - DR14
      - The iq bench's 0.5 us step could not see a ring near 10 to 14 MHz.
      - medium
@@ -202,8 +202,9 @@ schematic).
      - The note gave no area for the Zobels: 0.100 mm2 of MIM for the two, and their wiring
        resistance is not budgeted against 14 ohm at ff_hot.
      - low
-     - Recorded here; the Zobel stays a schematic leaf.
-     - none yet.
+     - Recorded here; the Zobel stays a schematic leaf. Its area and wiring are not
+       budgeted yet.
+     - none.
 
 The reader also recomputed the Zobel's resistance (14.2 to 18.6 ohm over the corners), Rz
 (860 to 1120 ohm), Cc (3.0 pF), the sink's independence from the quiescent current, the

@@ -167,3 +167,17 @@ schematic, or from scratch decks made from its run folder, as stated.
      - Contacts on the rings' horizontal sides ran to the ends and left 0.06 um of tap and
        li1 beyond them.
      - Those contacts stop 0.12 um from each side's ends.
+   * - 21
+     - Redraw with M5 at W 196 um, L 0.5 um in fingers of 24.5 um: the drawn core's DRC
+       failed.
+     - Fingers that wide did not fit the core's drawn rows; the rule names of that run were
+       not kept.
+     - nf 10 (19.6 um fingers) for M5 and nf 4 for M6; DRC and LVS clean, 7418 um2.
+   * - 22
+     - First whole run: the row thd_extracted failed in the drawn core's configuration,
+       which listed every block of the channel; signoff held each undrawn block's lack of
+       layout against the row, although its figure came from the extracted core.
+     - The configuration of a drawn block judges what it lists; the other blocks stay
+       schematic and are judged in the channel's configuration (kind models).
+     - The core's configuration lists ab_core alone and the thd deck reads the other
+       blocks from circuits/; signoff drops those copies where it supplies the cells.

@@ -116,7 +116,9 @@ vias to its strips at 0.29 mA each, and the narrowest band, out over Mn, has 225
 Results
 -------
 
-The figures come from the drawn layout and its extraction (capacitance only).
+The figures come from the drawn layout and its extraction (capacitance only), in the CI
+run of this revision (``signoff run signoff/ab_core.toml``, through ``.ci/run`` on a clean
+clone).
 
 .. list-table::
    :header-rows: 1
@@ -127,26 +129,28 @@ The figures come from the drawn layout and its extraction (capacitance only).
      - run
    * - KLayout DRC, one thread
      - no violation
-     - ``signoff run signoff/ab_core.toml --only drc,lvs``
+     - ``signoff run signoff/ab_core.toml``
    * - Magic DRC, full rules
      - no violation
      - same run
    * - LVS, Magic and netgen
-     - 16 devices and 7 ports match
+     - 23 devices on each side, circuits match uniquely
      - same run
    * - area
-     - 7511 um2 (100.1 um by 75.0 um)
+     - 7418 um2 (101.7 um by 72.9 um)
      - same run, figure ab_core.area_um2
    * - THD at ss_cold, 0.7 Vrms, 3.0 V
-     - -63.9 dB
-     - ``signoff sim signoff/ab_core.toml thd --corner ss_cold --at vdd=3.0 --at arms=0.7``
+     - -74.0 dB
+     - same run, row thd_extracted
    * - THD at ss_hot, 0.7 Vrms, 3.0 V
-     - -63.7 dB
-     - ``signoff sim signoff/ab_core.toml thd --corner ss_hot --at vdd=3.0 --at arms=0.7``
+     - -73.3 dB
+     - same run, row thd_extracted
 
-Both THD runs place the extracted core in the whole channel, with every other block still a
-schematic, and both meet the -60 dB row thd_extracted. The schematic run at ss_cold
-(``--schematic`` added) gives -63.93 dB against -63.935 dB extracted, so the 77 extracted
-capacitors move THD by less than 0.01 dB. The largest are 224 fF from out to vddo and
-62 fF from a to out, where the out plate lies over Mp's gate band. We have not run the
-extracted core at tt or ff_hot, nor the channel's other rows with it.
+Both THD runs place the extracted core (77 capacitors) in the whole channel, with every
+other block a schematic that the thd deck reads from circuits/; the core's configuration
+lists ab_core alone, and the other blocks are judged in the channel's configuration. Both
+meet the -60 dB row thd_extracted with 13 dB to spare. The largest extracted capacitances
+are 224 fF from out to vddo and 189 fF from vddo to vss. On the draw before M5 and M6 were
+widened, a schematic run at ss_cold gave THD within 0.01 dB of the extracted one; that
+comparison was not repeated on this draw. The channel's own configuration also simulates
+this extracted core in every row whose bench holds the op-amp (README, results).
