@@ -615,8 +615,10 @@ copies at tt and ss_cold. The sampled thd run took 451 s for eleven runs.
 Run times
 ---------
 
-CPU seconds of one run on one thread, read from the CI run of this revision and from the
-runs above: top 41 s at tt with six settling cycles against 35 s with four (both with gear
-integration), thd about 8 s, iq about 2 s, pm, ac, noise,
-startup, trim, vmid and cmp_noise under 5 s, cmp about 20 s. The whole ``signoff run`` took 108 s of
-wall time on 8 cores with four settling cycles, and has not been run with six.
+From ``.ci/run`` on a clean clone of this revision (8 cores, empty HOME): 7 min 50 s of wall
+time and 46 min of CPU for both configurations and the pytest tests. signoff's spec check
+of the channel took 288 s and its planted fault 132 s; the core's configuration took under
+a minute. The longest single run is the top bench with a mismatch sample at ss_cold: its
+deck, rerun alone with ngspice as the CI run wrote it, took 141 s of CPU (user and system)
+in 73 s of wall time (user time about twice the wall time, so ngspice used more than one
+thread).
