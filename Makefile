@@ -8,6 +8,11 @@ build/rtl/cal_ctrl.vvp: $(RTL_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cal_ctrl_cosim -o $@ $(RTL_SOURCES)
 
+# Self-checking bench and reset test, as the rtl bench runs them
+.PHONY: logic
+logic:
+	bash benches/logic/run.sh
+
 # MODELS AND TABLES
 PYTHON ?= python3
 CONFIG = signoff/smidgenull.toml
