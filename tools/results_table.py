@@ -35,8 +35,14 @@ def worst(values, lo, hi):
     return values[0]
 
 
+COMMAND_BENCHES = {"model": "model (block runs of the schematic with ab_core extracted)",
+                   "rtl": "RTL in Icarus", "flow": "OpenROAD flow of the RTL"}
+
+
 def netlist(config, bench):
     """What the bench's runs simulated: extracted ab_core or schematic only."""
+    if bench in COMMAND_BENCHES:
+        return COMMAND_BENCHES[bench]
     runs = sorted(Path(f"build/signoff/{config}/spec/{bench}").glob("*/cells.spice"))
     if not runs:
         raise SystemExit(f"results_table: no run of bench {bench} in {config}")
