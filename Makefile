@@ -41,11 +41,32 @@ CORNER ?= tt
 
 .PHONY: sim top
 sim: rtl
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIM_FLAGS)
 
 top: rtl
-	signoff sim $(CONFIG) top --corner tt
+	signoff sim $(CONFIG) top --corner tt $(SIM_FLAGS)
 	$(PYTHON) tools/plot_top.py build/signoff/smidgenull.sim.top/spec/top/tt/top_wave.txt doc/top_tt.png
+
+# DATASHEET CURVES
+# Each signoff sim empties its own folder, so each is copied before the next.
+LEVELS = 0.1,0.2,0.3,0.5,0.7,0.9
+SIM_COPY = build/signoff/smidgenull.sim
+SIM_FLAGS ?=
+
+.PHONY: datasheet-runs datasheet-plots
+datasheet-runs:
+	rm -rf build/datasheet && mkdir -p build/datasheet
+	signoff sim $(CONFIG) thd --corner tt --at vdd=3.3 --at arms=$(LEVELS) $(SIM_FLAGS)
+	cp -r $(SIM_COPY).thd/spec build/datasheet/thd_tt
+	signoff sim $(CONFIG) thd --corner ss_hot --at vdd=3.0 --at arms=$(LEVELS) $(SIM_FLAGS)
+	cp -r $(SIM_COPY).thd/spec build/datasheet/thd_ss_hot
+	signoff sim $(CONFIG) ac $(SIM_FLAGS)
+	cp -r $(SIM_COPY).ac/spec build/datasheet/ac
+	signoff sim $(CONFIG) noise $(SIM_FLAGS)
+	cp -r $(SIM_COPY).noise/spec build/datasheet/noise
+
+datasheet-plots:
+	$(PYTHON) tools/plot_datasheet.py doc
 
 # TESTS
 .PHONY: build test signoff pytest

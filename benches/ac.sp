@@ -27,5 +27,7 @@ echo "dc_gain_db = $&dc_db"
 echo "droop_db = $&droop_db"
 echo "atten_384k_db = $&atten_384k_db"
 echo "corner_khz = $&corner_khz"
+* RESPONSE FOR THE DATASHEET
+wrdata ac_response.txt gain_db
 .endc
 .end

@@ -17,6 +17,9 @@ cload out com 200p
 .options sparse
 .control
 noise v(out, com) vtone dec 20 20 20k
+* DENSITY FOR THE DATASHEET
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let noise_uvrms = onoise_total * 1e6
 echo "noise_uvrms = $&noise_uvrms"
