@@ -30,6 +30,11 @@ build/layout/ab_core.gds: layout/ab_core.py
 layout-picture: build/layout/ab_core.gds
 	$(PYTHON) tools/plot_layout.py build/layout/ab_core.gds doc/ab_core_layout.png
 
+# FLOW
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py build/flow
+
 # BENCHES
 BENCH ?= top
 CORNER ?= tt
