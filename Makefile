@@ -53,7 +53,9 @@ top: rtl
 	$(PYTHON) tools/plot_top.py build/signoff/smidgenull.sim.top/spec/top/tt/top_wave.txt doc/top_tt.png
 
 # DATASHEET CURVES
-# Each signoff sim empties its own folder, so each is copied before the next.
+# Each signoff sim empties its own folder, so each is copied before the next. Levels
+# past the rows' own miss them, so a sim's verdict is ignored here; the plot script
+# stops on any run that printed no figure.
 LEVELS = 0.1,0.2,0.3,0.5,0.7,0.9
 SIM_COPY = build/signoff/smidgenull.sim
 SIM_FLAGS ?=
@@ -61,13 +63,13 @@ SIM_FLAGS ?=
 .PHONY: datasheet-runs datasheet-plots
 datasheet-runs:
 	rm -rf build/datasheet && mkdir -p build/datasheet
-	signoff sim $(CONFIG) thd --corner tt --at vdd=3.3 --at arms=$(LEVELS) $(SIM_FLAGS)
+	-signoff sim $(CONFIG) thd --corner tt --at vdd=3.3 --at arms=$(LEVELS) $(SIM_FLAGS)
 	cp -r $(SIM_COPY).thd/spec build/datasheet/thd_tt
-	signoff sim $(CONFIG) thd --corner ss_hot --at vdd=3.0 --at arms=$(LEVELS) $(SIM_FLAGS)
+	-signoff sim $(CONFIG) thd --corner ss_hot --at vdd=3.0 --at arms=$(LEVELS) $(SIM_FLAGS)
 	cp -r $(SIM_COPY).thd/spec build/datasheet/thd_ss_hot
-	signoff sim $(CONFIG) ac $(SIM_FLAGS)
+	-signoff sim $(CONFIG) ac $(SIM_FLAGS)
 	cp -r $(SIM_COPY).ac/spec build/datasheet/ac
-	signoff sim $(CONFIG) noise $(SIM_FLAGS)
+	-signoff sim $(CONFIG) noise $(SIM_FLAGS)
 	cp -r $(SIM_COPY).noise/spec build/datasheet/noise
 
 datasheet-plots:

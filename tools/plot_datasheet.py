@@ -16,6 +16,7 @@ import numpy as np
 
 RUNS = Path("build/datasheet")
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
+LEVELS = 6  # the Makefile's LEVELS
 
 
 def need(path):
@@ -33,8 +34,8 @@ def thd_against_level(corner, vdd):
         if thd is None:
             raise SystemExit(f"plot_datasheet: {post} has no thd_db")
         points.append((arms, float(thd.group(1))))
-    if len(points) < 3:
-        raise SystemExit(f"plot_datasheet: fewer than three thd runs at {corner} and {vdd} V")
+    if len(points) != LEVELS:
+        raise SystemExit(f"plot_datasheet: {len(points)} thd runs at {corner} and {vdd} V, not {LEVELS}")
     return np.array(sorted(points))
 
 
