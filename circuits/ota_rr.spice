@@ -44,6 +44,15 @@ xmd drv o1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.
 xdd drv drv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13.34 l=1 nf=2 ad=1.93 as=3.87 pd=14.8 ps=29.6 $ 33 uA diode, copied 1:3 by M1 and M2
 xds drv nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=26.8 l=2 nf=4 ad=3.9 as=5.9 pd=28.6 ps=42.9 $ 67 uA sink
 
+* DRIVER CURRENT LIMIT
+* A 1:20 copy of xdd compares the diode's current with 10 uA. Once xdd carries more than
+* 200 uA (xmd near three times its quiescent current, only when out clips) the excess is
+* mirrored 1:4 into o1, which holds xmd there. In normal operation sense sits near vdd.
+xsense sense drv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=1 ad=0.19 as=0.19 pd=1.92 ps=1.92 $ 1:20 copy of xdd, 1.7 uA quiescent
+xsenseref sense ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA reference, triode until the limit
+xsensediode sense sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the excess over 10 uA
+xpullup o1 sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1:4, outruns the first stage's pull on o1
+
 * COMPENSATION
 xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ Cc 3.0 pF, against 200 pF and the Zobel, 6 MHz into 32 ohm at tt
 xrz cz out vss sky130_fd_pr__res_high_po w=1.41 l=3 $ Rz about 1 kohm, keeps the right-half-plane zero away

@@ -206,11 +206,97 @@ together at DC and is open above 100 Hz.
 Current at clipping
 -------------------
 
-With out clipped (2.7 V, 0.9 Vrms at tt) xmd's current is not limited, and the thd bench
-prints a peak of 2.46 mA from vss against 0.97 mA at 0.7 Vrms (4.1 mA before). A cascode
-limiter in series with xmd (limit at 2.5 times its quiescent current) brought the clipping
-peak to 1.0 mA, but ngspice then found no operating point at ss_cold in any ac bench, so
-it was taken out. This stays open in signoff/pending.
+When out clips high the loop drives o1 toward vss. Without a limit xmd then drove 1.7 mA
+at tt, 2.7 V, 0.9 Vrms and 3.1 mA at 3.6 V, 1.4 Vrms into its diode and the analog
+ground (scratch decks made from the thd run folder, with a probe in xmd's drain). The
+driver now has a current limit of four devices in ota_rr:
+
+- xsense, a 1:20 copy of the diode xdd on drv, draws 1.7 uA at quiescence.
+- xsenseref, a copy of the 10 uA bias source, pulls the node sense to within a few mV of
+  vdd while xsense draws less than 10 uA, so xsensediode and xpullup are off.
+- Once xdd carries more than about 200 uA (xmd near three times its 100 uA), the excess
+  over 10 uA flows through the diode xsensediode and xpullup copies it 1:4 into o1. This
+  holds o1 at the point where xmd carries about 300 uA.
+
+The limit's loop (o1, xmd, drv, xsense, xpullup) has one high-impedance node, o1, so it
+settles without ringing. The limit engages only once out is already clipped: at 0.7 Vrms
+into 32 ohm xmd peaks near 117 uA (tt, 2.7 V). We did not use a cascode in series with
+xmd (ngspice found no operating point at ss_cold in the ac benches with it) or a clamp on
+o1 (below).
+
+Peak current from vss in the thd bench, on the schematic with the drawn core extracted,
+from ``signoff sim signoff/smidgenull.toml thd --corner C --at vdd=V --at arms=A``. The
+unclipped figure is the same corner and supply at 0.7 Vrms, or at 0.5 Vrms for 2.7 V
+away from tt. Before the limit, 2.46 mA comes from the same run on the previous revision
+and 3.92 mA from its scratch copy with the probe in xmd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply (V)
+     - tone (Vrms)
+     - before (mA)
+     - with the limit (mA)
+     - unclipped (mA)
+   * - tt
+     - 2.7
+     - 0.9
+     - 2.46
+     - 1.09
+     - 0.91
+   * - tt
+     - 3.6
+     - 1.4
+     - 3.92
+     - 1.23
+     - 1.01
+   * - ss_cold
+     - 2.7
+     - 0.9
+     - not run
+     - 0.84
+     - 0.68
+   * - ss_hot
+     - 2.7
+     - 0.9
+     - not run
+     - 1.13
+     - 0.91
+   * - ff_hot
+     - 2.7
+     - 0.9
+     - not run
+     - 1.48
+     - 1.24
+   * - ff_hot
+     - 3.6
+     - 1.4
+     - not run
+     - 1.64
+     - 1.36
+
+Every clipped case stays within 1.24 times its unclipped figure. We ran thd, pm (all four
+loads), stab and noise at every corner and iq at tt, ss_cold and ff_hot with the limit
+(``signoff sim signoff/smidgenull.toml BENCH --corner C``), and compared them with runs of
+the previous revision where we had them:
+
+- thd at all four corners moves by 0.01 dB or less (-69.8 dB worst, ss_cold, 2.7 V,
+  0.5 Vrms).
+- pm at tt and ff_hot moves by 0.2 deg or less (62.0 deg open and 51.7 deg with 300 pF
+  at ff_hot, against 62.1 and 51.9 deg). At ss_cold and ss_hot it is within 0.1 deg of
+  the table above.
+- stab at ss_cold and ff_hot and noise at ss_hot (17.5 uV) are unchanged.
+- The quiescent current of an idle transient without mismatch is 305.7 uA at tt with and
+  without the limit (a scratch deck from the iq run folder). The iq row's mismatch samples
+  moved (159 to 215 uA before, 165 to 223 uA now at ss_cold, 451 to 541 uA at ff_hot),
+  because the new devices take draws of their own.
+
+An NMOS clamp from vdd to o1, its gate set by a replica of xmd at 320 uA through an NMOS
+diode, failed for lack of headroom. The clamp's gate must sit one NMOS gate voltage with
+body effect above vdd minus xmd's gate voltage, which is above vdd at 2.7 V and at 3.6 V,
+so the bias source fell into triode and o1 still fell to 1.36 V. It gave 1.94 mA at tt,
+2.7 V, 0.9 Vrms and 3.20 mA at 3.6 V, 1.4 Vrms (scratch decks from the thd run folder).
 
 Open after this revision
 ------------------------

@@ -143,9 +143,10 @@ the schematic with the drawn ab_core extracted, unless stated.
    * - DR15
      - The driver had no current limit: 4.1 mA peak from vss when out clips.
      - medium
-     - Not fixed. The higher-gain driver brings it to 2.46 mA; a cascode limiter gave
-       1.0 mA but no operating point at ss_cold, and was taken out.
-     - thd bench prints ivss_peak_ma; open in signoff/pending as driver_current_limit.
+     - A 1:20 copy of the driver's diode mirrors its current above 200 uA back into o1,
+       which holds the driver near 300 uA: 1.09 mA at tt, 2.7 V, 0.9 Vrms and 1.23 mA at
+       3.6 V, 1.4 Vrms (Op-amp compensation, Current at clipping).
+     - thd bench prints ivss_peak_ma.
    * - DR16
      - The Zobel network was 16 ohm, not 25 ohm, and acts as 100 pF between 5 and 20 MHz.
      - low
@@ -191,7 +192,7 @@ schematic).
    * - CR3
      - The clipping current was quoted only at 2.7 V; at 3.6 V and 1.4 Vrms it is 3.92 mA.
      - low
-     - Both figures in signoff/pending under driver_current_limit.
+     - Both cases and four more corners in Op-amp compensation, Current at clipping.
      - thd bench prints ivss_peak_ma.
    * - CR4
      - strobe_error read as not measured at tt, where the figure is 0.00042 mV.
