@@ -181,3 +181,19 @@ schematic, or from scratch decks made from its run folder, as stated.
        schematic and are judged in the channel's configuration (kind models).
      - The core's configuration lists ab_core alone and the thd deck reads the other
        blocks from circuits/; signoff drops those copies where it supplies the cells.
+   * - 23
+     - With out clipped the driver pulled 2.46 mA from vss at tt, 2.7 V, 0.9 Vrms, against
+       0.97 mA at 0.7 Vrms (thd bench).
+     - Nothing bounded xmd's current once o1 fell toward vss.
+     - A 1:20 copy of xdd mirrors its current above 200 uA 1:4 back into o1: 1.09 mA.
+   * - 24
+     - A cascode limiter in series with xmd left ngspice without an operating point at
+       ss_cold in the pm and stab benches.
+     - The extra internal node in xmd's source path.
+     - Dropped for the mirror limit of failure 23.
+   * - 25
+     - A replica-biased NMOS clamp on o1 still let 1.94 mA (2.7 V) and 3.20 mA (3.6 V) flow
+       when clipped (copies of the thd run folder at tt).
+     - Its gate would have had to sit above vdd; xmd's gate voltage rises only 88 mV from
+       100 to 300 uA at gm/ID 13, so a voltage clamp either leaks or acts too late.
+     - Dropped for the mirror limit of failure 23.
