@@ -1,0 +1,5 @@
+* tt
+.param MC_MM_SWITCH=0
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.temp 27
