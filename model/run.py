@@ -18,8 +18,8 @@ def main():
             figures.update(thd.figures(c))
         else:
             from model import filt, noise, trim
-            figures.update(filt.figures(c))
             figures.update(noise.figures(c))
+            figures.update(filt.figures(c, figures["noise_uvrms"]))
             figures.update(trim.figures(c))
     except (BlockRunError, ValueError, OSError) as err:
         print(f"model: {err}", file=sys.stderr)

@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -29,6 +31,19 @@ def corner():
         "vlogic": float(env.get("SIGNOFF_VLOGIC", "1.8")),
         "arms": float(env["SIGNOFF_ARMS"]) if env.get("SIGNOFF_ARMS") else None,
     }
+
+
+def fill(deck, **values):
+    """Put values into a deck's @NAME@ slots; a slot left empty or a value without a slot raises ValueError."""
+    for key, value in values.items():
+        slot = f"@{key}@"
+        if slot not in deck:
+            raise ValueError(f"the deck has no slot {slot}")
+        deck = deck.replace(slot, str(value))
+    left = re.findall(r"@[A-Z_]+@", deck)
+    if left:
+        raise ValueError(f"the deck's slot {left[0]} is empty")
+    return deck
 
 
 def run(name, body, needs, includes=()):
@@ -69,3 +84,62 @@ def run(name, body, needs, includes=()):
 def data(name):
     """Path in the run folder for a table that a deck writes with wrdata."""
     return corner()["dir"] / name
+
+
+def table(path, vectors, least=2):
+    """Read a wrdata table of real vectors: the scale and one array for each vector.
+
+    wrdata writes each vector with its own copy of the scale, so a row holds
+    2 * vectors numbers. A missing file, a short or garbled row, a value that is not
+    finite, scales that disagree or fewer than least rows raise BlockRunError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BlockRunError(f"{path.name}: no table written")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * vectors:
+            raise BlockRunError(f"{path.name}:{number}: {len(fields)} columns, {2 * vectors} expected")
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError:
+            raise BlockRunError(f"{path.name}:{number}: not a number: {line.strip()!r}") from None
+    if len(rows) < least:
+        raise BlockRunError(f"{path.name}: {len(rows)} rows")
+    values = np.array(rows)
+    if not np.all(np.isfinite(values)):
+        raise BlockRunError(f"{path.name}: a value is not finite")
+    scale = values[:, 0]
+    if not np.allclose(values[:, 0::2], scale[:, None], rtol=1e-9, atol=0):
+        raise BlockRunError(f"{path.name}: the vectors' scales differ")
+    return scale, [values[:, 2 * k + 1] for k in range(vectors)]
+
+
+def raw(path):
+    """Read an ngspice ascii raw file of real vectors: a dict from vector name to array.
+
+    Values may be nan (ngspice writes one for a negative noise power); the reader of each
+    vector decides what to do with it.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BlockRunError(f"{path.name}: no raw file written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise BlockRunError(f"{path.name}: not an ngspice ascii raw file") from None
+    if len(numbers) != points * (count + 1):
+        raise BlockRunError(f"{path.name}: {len(numbers)} numbers, {points * (count + 1)} expected")
+    try:
+        values = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise BlockRunError(f"{path.name}: a value is not a real number") from None
+    return {name: values[:, k] for k, name in enumerate(names)}

@@ -1,0 +1,227 @@
+Signal model
+============
+
+The model bench (``python3 -m model.run``, a command bench of signoff/smidgenull.toml)
+predicts the channel's THD, output noise, attenuation at 384 kHz and THD+N from a PWM
+input. It takes every parameter from block runs that it makes itself at the run's corner,
+through signoff's header and netlist, so the drawn ab_core enters extracted and the other
+blocks as schematics. It shares no result with any other bench and keeps no cache. The
+trim residual and the calibration yield are a separate part of the same bench and are not
+described here.
+
+THD at 10 kHz
+-------------
+
+The output stage (the driver xmd with its diode and sink, and ab_core) is the one large
+nonlinearity in the channel. Its incremental gain is far from constant. From quiescence
+to the 31 mA peak of 0.7 Vrms into 32 ohm it rises 56 to 147 times at tt, so the loop
+gain seen by the stage moves with the output current, as finding DR13 of the design review
+says.
+A single small-signal loop gain cannot carry that, so the model takes the stage's whole
+transfer curve.
+
+We use two block runs at the run's supply and corner.
+
+- **Stage curve.** The op-amp (opamp_ab with bias_gm and the trim DAC at mid-code) runs as
+  a follower into 32 ohm, and its input ramps at 1 V/ms from quiescence to the top of the
+  swing and down to the bottom. The loop puts out on the input and o1 settles where the
+  stage needs it, so the run gives the drive v1 = D(s) against the output s across 32 ohm.
+  We keep the stretch around quiescence where out moves one way and stays within 20 mV of
+  the input. Past it the stage has clipped.
+- **Channel response.** An AC run of the whole channel (lpf_rc, the channel op-amp, the
+  common output, 32 ohm and 200 pF between out and com, input muted to com through
+  100 ohm) at the tone's first 32 harmonics. Middlebrook's double injection at the op-amp's
+  output gives the loop gain T. The same runs give the filter's feedback factor
+  b = (vg - com)/(out - com), the closed-loop output impedance Zcl, and the responses of
+  o1 and of out to the input and to a current injected at out.
+
+The noise gain is NG = 1/b and the op-amp's gain into its load is A = T·NG, so that
+T = A/NG. With the filter's loop open (the op-amp's own Miller loop still closed) the
+output impedance is Zol = Zs || Zload, where Zs = Zload (1 + Tv)/(1 + Ti) from the two
+injections. Blackman's formula then gives Zcl = Zol/(1 + T). The runs agree with it within
+0.003 dB at every harmonic and corner (figure ``blackman_error_db``).
+
+We write the stage's current as its quiescent transconductance gm times v1 plus a
+remainder
+
+    r = s/RL - gm (D(s) - V0),
+
+where gm comes from the curve's slope at quiescence (it agrees with the AC run's
+-1/(dv1/di) within about 1 %). The rest of the channel is linear, so at each harmonic k of the
+tone
+
+    D(s) - V0 = Gd vin + Hd r,        out - com = G vin + Zcl r,
+
+where G and Gd are the responses of out and o1 to the input and Hd the response of o1 to a
+current at out. Over one period we solve the first equation for s (harmonic balance, 32
+harmonics, 256 points, s at zero mean because the loop holds out at com at DC) and read THD
+from harmonics 2 to 10 of out - com. The tone is the thd bench's, arms·√2 at the input.
+
+The first step of that solution is the classic estimate. When out is a clean sine of the
+needed amplitude, the stage needs the drive D(s), and its remainder current r appears at
+out suppressed by the loop, as r·Zol/(1 + T) at each harmonic. The model prints this as
+``thd_first_order_db``. It lies within 0.2 dB of the full solution at every corner, so the
+loop holds the output close to a sine and the first-order method is sound here once the
+stage is described by the drive that it needs for a sine output. Driving the stage alone
+with a sine at o1 and dividing its harmonics by the small-signal |1 + T| gave -48.7 dB at
+tt and 3.3 V, 26 dB too pessimistic, because such a drive never occurs inside the loop.
+
+Noise from 20 Hz to 20 kHz
+--------------------------
+
+Every source is referred to the op-amp's input, between vg and com, and reaches
+out - com as e·NG·T/(1 + T). Three block runs give the densities.
+
+- ``.noise`` of the op-amp as a follower with bias_gm and the trim DAC, into 32 ohm and
+  200 pF. ngspice writes each generator's density. We add them by instance (op-amp, DAC,
+  bias) and divide by the follower's gain, which is 1 within 0.01 %.
+- ``.noise`` of lpf_rc alone with out held at com and the input muted to com through
+  100 ohm, which gives the filter resistors' noise at vg. An AC run of the same block
+  gives b and so NG.
+- The channel response above, on the same 61 frequencies, gives T.
+
+One generator, the thermal noise of the DAC's fully-on bit-6 inverter NMOS, comes out as
+nan because the kit gives a fully-on g5v0d10v5 NMOS negative thermal noise. The model
+counts it as zero and fails the run unless the rest adds up to ngspice's total within 1 %.
+The common output and vmid are left out, since they move out and com together.
+
+Attenuation and PWM THD+N
+-------------------------
+
+An AC run of the channel gives its gain at 20 Hz and from 1 kHz to 384 kHz in 1 kHz steps.
+The attenuation at 384 kHz is relative to the gain at 20 Hz, as in the ac bench.
+
+The PWM input swings between vss and vdd, that is ±vdd/2 about com. It is uniformly sampled
+(each period's width follows the tone's value at the start of the period), double-edged
+(the pulse is centred in its period) and not quantised. The tone is 1 kHz, exactly 1/384
+of the carrier, and the modulation depth is 0.6, which gives 0.70 Vrms at 3.3 V. Each
+pulse's Fourier integral gives the input's lines at the tone's harmonics exactly, and the
+channel's gain carries them to out - com. THD+N takes harmonics 2 to 20 and the model's
+own output noise over 20 Hz to 20 kHz, relative to the fundamental. The channel is linear
+here. Its own distortion at 1 kHz is not added, and the carrier at the output is outside
+the band (it is printed as ``pwm_carrier_out_mv``).
+
+Results
+-------
+
+All figures are from the model, run as
+``signoff sim signoff/smidgenull.toml model --corner C`` for each corner C, with ab_core
+extracted and the other blocks schematic. The THD rows run at 3.0 V and 3.6 V with
+0.7 Vrms, the row for the agreement goal at tt and 3.3 V. The transistor figures are from
+the thd and noise rows of the CI run of the channel with the extracted ab_core, as the
+Results table of the README gives them (worst of 3.0 V and 3.6 V for THD).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+   * - model THD at 3.0 V (dB)
+     - -74.71
+     - -73.61
+     - -77.91
+     - -73.15
+   * - model THD at 3.6 V (dB)
+     - -75.24
+     - -74.72
+     - -78.14
+     - -73.96
+   * - first-order estimate, 3.0 V (dB)
+     - -74.84
+     - -73.77
+     - -78.06
+     - -73.29
+   * - transistor THD, worst of 3.0 V and 3.6 V (dB)
+     - -74.9
+     - -74.0
+     - -77.9
+     - -73.3
+   * - H3 at 3.0 V (dB)
+     - -77.89
+     - -75.87
+     - -82.74
+     - -75.25
+   * - loop gain at 30 kHz, 3.0 V (dB)
+     - 30.2
+     - 27.8
+     - 34.3
+     - 27.7
+   * - noise gain at 30 kHz
+     - 6.17
+     - 6.32
+     - 5.21
+     - 6.20
+   * - Zol and Zcl at 30 kHz, 3.0 V (ohm)
+     - 8.25, 0.255
+     - 8.59, 0.345
+     - 7.33, 0.143
+     - 9.39, 0.382
+   * - model noise (uVrms)
+     - 13.26
+     - 14.55
+     - 12.83
+     - 17.55
+   * - of it op-amp, resistors, DAC, bias (uV)
+     - 10.41, 7.89, 2.25, 0.05
+     - 11.58, 8.32, 2.90, 0.08
+     - 10.18, 7.54, 2.01, 0.08
+     - 13.76, 10.42, 3.17, 0.10
+   * - transistor noise (uVrms)
+     - 13.2
+     - 14.5
+     - 12.8
+     - 17.5
+   * - attenuation at 384 kHz (dB)
+     - -62.47
+     - -68.04
+     - -56.27
+     - -69.41
+   * - PWM THD+N (dB)
+     - -93.3
+     - -91.3
+     - -94.1
+     - -89.8
+   * - PWM THD alone (dB)
+     - -99.75
+     - -99.75
+     - -99.75
+     - -99.75
+   * - PWM output (Vrms)
+     - 0.702
+     - 0.574
+     - 0.765
+     - 0.574
+
+At tt and 3.3 V the model gives -74.99 dB against -75.0 dB for the transistor row
+thd_typ, 0.01 dB apart. We compared only that one figure for the agreement goal and the
+thd rows above as a check. The model was not adjusted to either. Its only settings are the
+sweep rate, the 20 mV hold limit, the 5 mV span of the quiescent slope and the number of
+harmonics, and at tt the THD moves by less than 0.001 dB between 16 and 100 harmonics. At tt the stage's incremental gain at the
+positive and negative peaks is 98 and 130 times its quiescent value (3.3 V).
+
+The PWM THD+N is set by the channel's noise, since uniform sampling at 384 kHz leaves its
+harmonics near -100 dB. The attenuation at 384 kHz matches the ac bench (-62.5 dB at tt and
+-69.5 dB at ss_hot in the Output noise note, section Results at the four corners).
+
+Limits of the model
+-------------------
+
+- The stage is taken as memoryless. Its internal poles lie above 90 MHz, far above the
+  harmonics that matter.
+- The model refuses a swing past the curve that the follower held. At 2.7 V and 0.7 Vrms
+  the stage clips, and a run there stops with an error instead of a figure. No locked row
+  runs the model at that supply.
+- The first stage, the common output and the filter are taken as linear.
+- Noise is an estimate from ``.noise``, with no periodic noise of the clocked parts.
+
+A planted fault, tests/faults/cc_a_decade_large.patch, draws Cc at 30 pF. With it the
+model's loop gain at 30 kHz falls from 30.2 to 10.5 dB and its THD at tt rises to
+-56.5 dB at 3.0 V and -56.9 dB at 3.6 V, so the model_thd row fails
+(``signoff sim signoff/smidgenull.toml model --corner tt`` on a patched copy).
+
+The four model runs at tt took 68 s of CPU together, as ``time`` reported for the signoff
+sim command. The measurement code has its own tests in
+tests/test_model_signal.py.

@@ -93,10 +93,11 @@ ngspice has no periodic noise analysis. The design review and its covering runs 
 doc/design_review.rst, the failures met during design are in doc/failures.rst, and the
 design benches without rows (trim range, level shifter, comparator, vmid, logic in d_cosim)
 are in doc/benches.rst.
-What is not built yet (the model, the logic's own benches and flow, two of the four planted
-faults and the datasheet) is listed in signoff/pending. The crossings outside CI are in
-doc/benches.rst, the compensation in doc/compensation.rst, the noise split in doc/noise.rst
-and the drawn core in doc/layout.rst.
+What is not built yet (the model's trim residual and calibration yield, the logic's own
+benches and flow, the planted logic fault and the datasheet) is listed in signoff/pending.
+The crossings outside CI are in doc/benches.rst, the compensation in doc/compensation.rst,
+the noise split in doc/noise.rst, the drawn core in doc/layout.rst and the model's THD,
+noise, attenuation and PWM THD+N in doc/model.rst.
 
 ![Calibration and tone at tt](doc/top_tt.png)
 
