@@ -197,3 +197,35 @@ schematic, or from scratch decks made from its run folder, as stated.
      - Its gate would have had to sit above vdd; xmd's gate voltage rises only 88 mV from
        100 to 300 uA at gm/ID 13, so a voltage clamp either leaks or acts too late.
      - Dropped for the mirror limit of failure 23.
+   * - 26
+     - Model: a DC sweep of the channel or of the op-amp follower needed gmin stepping at
+       every point, about 2 s a point and 11 minutes a sweep.
+     - Each DC point of the whole loop restarts from a hard operating point.
+     - The DAC is swept alone, the follower's curve is taken against injected current, and
+       the output stage's curve comes from a 1 V/ms transient ramp.
+   * - 27
+     - Model: a second ``.option seed`` and ``setseed`` with ``mc_source`` still gave
+       identical mismatch draws.
+     - The header sets the seed again at every parse of a deck.
+     - One copy of the header for each draw, with its own seed and the mismatch switch on.
+   * - 28
+     - Model: the comparator's DC fixture gave a false 13 mV offset sigma.
+     - With only the drains held, the latch outputs settled into arbitrary states at DC.
+     - outn and outp held at vss as well.
+   * - 29
+     - Model: the stage's distortion at o1 divided by the quiescent loop gain gave -48.7 dB
+       against -75 dB from the transistors at tt.
+     - The stage's incremental gain rises 56 to 147 times from quiescence to the 31 mA peak,
+       so one small-signal loop gain does not hold over the swing.
+     - The DC curve is inverted for the drive a clean output needs, and the loop is solved by
+       harmonic balance over 32 harmonics: -74.99 dB.
+   * - 30
+     - Model: the filter's feedback run read a DC noise gain of 1 instead of 2 and 7.1 uV of
+       noise.
+     - The input source still drove the filter in that run.
+     - The input is muted there.
+   * - 31
+     - Model: the DAC's fully-on bit-6 NMOS gave nan noise.
+     - The kit gives a fully-on g5v0d10v5 NFET negative thermal noise.
+     - It is counted as zero, and the run fails unless the other generators add up to
+       ngspice's total within 1%.
