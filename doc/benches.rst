@@ -615,10 +615,11 @@ copies at tt and ss_cold. The sampled thd run took 451 s for eleven runs.
 Run times
 ---------
 
-From ``.ci/run`` on a clean clone of this revision (8 cores, empty HOME): 7 min 50 s of wall
-time and 46 min of CPU for both configurations and the pytest tests. signoff's spec check
-of the channel took 288 s and its planted fault 132 s; the core's configuration took under
-a minute. The longest single run is the top bench with a mismatch sample at ss_cold: its
-deck, rerun alone with ngspice as the CI run wrote it, took 141 s of CPU (user and system)
-in 73 s of wall time (user time about twice the wall time, so ngspice used more than one
-thread).
+From ``.ci/run`` on a clean clone of aad43cf (8 cores, empty HOME): 11 min 9 s of wall time
+and 58 min of CPU for both configurations, the logic and flow benches, the model and the
+pytest tests. signoff's spec check of the channel took 366 s and its three planted faults
+251 s; the core's configuration took under a minute. The longest single run is the top
+bench with a mismatch sample at ss_cold: its deck, rerun alone with ngspice as the CI run
+wrote it, took 136 s of CPU (user and system) in 70 s of wall time (user time about twice
+the wall time, so ngspice used more than one thread). The flow bench took 89 s of wall time
+on two cores.

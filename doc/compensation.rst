@@ -66,7 +66,7 @@ alone between out and com. Channel and common loops, with the channel's loop gai
      - 32 ohm, 200 pF
      - 69.0
      - 5.8
-     - 69.4
+     - 69.3
      - 7.1
      - 30.6
    * - tt
@@ -78,16 +78,16 @@ alone between out and com. Channel and common loops, with the channel's loop gai
      - 32.7
    * - tt
      - open, 200 pF
-     - 65.7
+     - 65.6
      - 9.1
      - 74.3
      - 8.8
      - 33.0
    * - tt
      - open, 300 pF
-     - 57.2
+     - 57.1
      - 9.5
-     - 69.3
+     - 69.2
      - 9.4
      - 33.0
    * - ss_cold
@@ -99,9 +99,9 @@ alone between out and com. Channel and common loops, with the channel's loop gai
      - 26.7
    * - ss_cold
      - 300 ohm, 200 pF
-     - 70.8
+     - 70.7
      - 5.7
-     - 75.7
+     - 75.6
      - 5.8
      - 29.2
    * - ss_cold
@@ -115,68 +115,68 @@ alone between out and com. Channel and common loops, with the channel's loop gai
      - open, 300 pF
      - 63.8
      - 6.3
-     - 73.6
+     - 73.5
      - 6.3
      - 29.6
    * - ff_hot
      - 32 ohm, 200 pF
-     - 66.2
+     - 66.1
      - 8.1
      - 67.8
      - 9.7
      - 34.8
    * - ff_hot
      - 300 ohm, 200 pF
-     - 63.2
-     - 11.4
+     - 63.1
+     - 11.5
      - 71.6
      - 11.5
      - 36.6
    * - ff_hot
      - open, 200 pF
-     - 62.1
+     - 62.0
      - 12.2
      - 72.4
      - 11.8
      - 36.8
    * - ff_hot
      - open, 300 pF
-     - 51.9
+     - 51.7
      - 12.9
-     - 65.5
+     - 65.4
      - 12.9
      - 36.8
    * - ss_hot
      - 32 ohm, 200 pF
-     - 71.8
+     - 71.7
      - 3.8
-     - 71.0
+     - 70.9
      - 4.9
      - 27.0
    * - ss_hot
      - 300 ohm, 200 pF
      - 70.0
      - 5.9
-     - 75.4
+     - 75.3
      - 6.1
      - 29.7
    * - ss_hot
      - open, 200 pF
-     - 69.1
+     - 69.0
      - 6.5
      - 76.5
      - 6.3
      - 30.1
    * - ss_hot
      - open, 300 pF
-     - 61.7
+     - 61.6
      - 6.7
-     - 72.5
+     - 72.4
      - 6.6
      - 30.1
 
 The crossover moves by a factor of 1.5 to 1.6 between 32 ohm and open with 200 pF, against 2.6
-before. Every case with 200 pF holds 55 deg (62.1 deg worst, channel, open, ff_hot). The
+before. Every case with 200 pF holds 55 deg (62.0 deg worst, channel, open, ff_hot). The
 loop gain at 30 kHz into 32 ohm is 26.7 dB at ss_cold and 27.0 dB at ss_hot, 1.3 dB short
 of the 28 dB that the plan's budget asks. We did not close that gap with a smaller Cc,
 since 2.5 pF leaves 36 deg open at ff_hot with the Zobel in place. The THD rows keep
@@ -302,5 +302,5 @@ Open after this revision
 ------------------------
 
 - The loop gain at 30 kHz stays 1.3 dB under the plan's 28 dB budget at ss_cold (above).
-- Cables above 300 pF between out and com are outside what the op-amp holds: 51.9 deg
+- Cables above 300 pF between out and com are outside what the op-amp holds: 51.7 deg
   with 300 pF alone at ff_hot (row pm_cable_channel), 46 deg with 400 pF, 14 deg with 1 nF.

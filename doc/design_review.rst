@@ -36,8 +36,8 @@ where that run is not built yet.
      - The THD budget used open-loop gain instead of gain over the filter's noise gain.
      - high
      - Loop gain budgeted as A over noise gain at 30 kHz.
-     - thd rows at every corner; the pm bench prints the loop gain at 30 kHz. The model
-       rows and the agreement goal need the model, which is not built yet.
+     - thd rows at every corner; the pm bench prints the loop gain at 30 kHz. model_thd at
+       every corner, and the goal thd_model_error_db (model -74.99 dB against -75.0 dB).
    * - DR4
      - Trim steps reach the output through the noise gain and ring; an early strobe keeps
        a wrong decision.
@@ -52,8 +52,9 @@ where that run is not built yet.
      - high
      - One step budgeted for rounding, the rest shrunk; step 0.56 mV or less.
      - offset_cal; the trim bench gives the step at each corner; the cosim bench ran the
-       case A = B at a true fraction of 0.95 (code 64 at 64.95). The model's residual and
-       yield, and the self-checking logic bench, are not built yet.
+       case A = B at a true fraction of 0.95 (code 64 at 64.95). model_residual and
+       model_cal_yield over 20000 draws (yield 1; residual 0.57 to 0.72 mV, the stretch
+       missed as this finding predicts); logic_bench and logic_cases (208 cases).
    * - DR6
      - A DAC current taken from the constant-gm bias moved the trim range 2:1 over corners.
      - medium
@@ -131,7 +132,7 @@ the schematic with the drawn ab_core extracted, unless stated.
      - Output stage linearity from the higher Gm2; loop gain at 30 kHz 26.7 dB at ss_cold
        into 32 ohm (CI run), 1.3 dB short of the restated 28 dB budget.
      - thd rows at every corner (-69.8 dB worst, ss_cold, 2.7 V, 0.5 Vrms); thd_extracted
-       in the drawn core's configuration (-74.0 and -73.3 dB). The model's agreement goal is not built yet.
+       in the drawn core's configuration (-74.0 and -73.2 dB). The model agrees with thd_typ within 0.01 dB (goal thd_model_error_db).
    * - DR14
      - The iq bench's 0.5 us step could not see a ring near 10 to 14 MHz.
      - medium
@@ -188,7 +189,7 @@ schematic).
        ff_hot; the kick bench rings at 2 nF.
      - medium
      - 300 pF stated as the largest cable.
-     - pm_cable_channel and pm_cable_common (51.9 deg at ff_hot).
+     - pm_cable_channel and pm_cable_common (51.7 deg at ff_hot).
    * - CR3
      - The clipping current was quoted only at 2.7 V; at 3.6 V and 1.4 Vrms it is 3.92 mA.
      - low

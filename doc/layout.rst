@@ -143,7 +143,7 @@ clone).
      - -74.0 dB
      - same run, row thd_extracted
    * - THD at ss_hot, 0.7 Vrms, 3.0 V
-     - -73.3 dB
+     - -73.2 dB
      - same run, row thd_extracted
 
 Both THD runs place the extracted core (77 capacitors) in the whole channel, with every

@@ -51,6 +51,10 @@ def netlist(config, bench):
 
 
 def fmt(v):
+    if v == int(v) and abs(v) < 1e6:
+        return str(int(v))
+    if abs(v) >= 1000:
+        return f"{v:.0f}"
     return f"{v:.3g}" if abs(v) >= 0.01 else f"{v:.2e}"
 
 
