@@ -14,7 +14,7 @@ FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$", re.I)
 # One thread a run, and the kit read as signoff reads it.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 MISMATCH_SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.I | re.M)
-SEED = re.compile(r"^\.options?\s+seed\s*=\s*\S+\s*$", re.I | re.M)
+SEED = re.compile(r"^(\.options?\s+seed\s*=\s*)\S+(.*)$", re.I | re.M)
 
 
 class BlockRunError(RuntimeError):
@@ -62,7 +62,7 @@ def mismatch_header(text, seed):
     if not MISMATCH_SWITCH.search(text) or not SEED.search(text):
         raise BlockRunError("the header has no MC_MM_SWITCH or seed line, so it cannot give mismatch draws")
     text = MISMATCH_SWITCH.sub(".param MC_MM_SWITCH=1", text)
-    return SEED.sub(f".option seed={int(seed)}", text)
+    return SEED.sub(lambda line: f"{line.group(1)}{int(seed)}{line.group(2)}", text)
 
 
 def read_figures(text, needs, where):

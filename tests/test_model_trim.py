@@ -241,6 +241,12 @@ def test_mismatch_header_sets_switch_and_seed():
     assert "MC_MM_SWITCH=0" not in text and "seed=1" not in text
 
 
+def test_mismatch_header_keeps_other_options_on_the_seed_line():
+    text = sim.mismatch_header((CASES / "header_with_seed_and_options.spice").read_text(), 7)
+    assert ".option seed=7 rshunt=1e12 itl2=1000" in text
+    assert "seed=1 " not in text
+
+
 def test_header_without_seed_cannot_give_draws():
     with pytest.raises(sim.BlockRunError):
         sim.mismatch_header((CASES / "header_without_seed.spice").read_text(), 7)
