@@ -8,6 +8,8 @@ xcpd vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=2 ad=0.46 as=0.46 pd=3
 xcps vcp nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA sink for vcp
 xcnd vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS cascode gate, leaves 0.4 to 0.7 V on the sinks
 xcns vcn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into vcn
+xhp nb_h ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA into the xdh reference
+xhn nb_h nb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ xdh reference diode, 2.5 uA
 
 * NMOS INPUT PAIR
 xtn tn nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail
@@ -38,17 +40,25 @@ xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF bypass, zero near 250 k
 xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ matched to xcsa
 
 * DRIVER
-* The diode takes a third of M1's current and the sink the rest, so drv has a gain of three
-* and the output stage's transconductance is three times that of a plain 1:1 mirror.
+* xdd alone loads drv below about 100 kHz. It takes a sixteenth of M1's current, so drv has a
+* gain of 17 and the output stage's transconductance at quiescence stays high against 32 ohm
+* through the handover from Mp to Mn. Above about 500 kHz xcg makes xdh a second diode, and
+* the gain falls to five before the inner Miller loop crosses over. At DC xdh is a sink
+* biased through xrg from a diode of its own, so the charge that xcg passes when drv steps
+* stays off nb_n and the other sinks.
 xmd drv o1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=169 ps=190 $ 100 uA common source, gm/ID 13, inverts o1 to drv
-xdd drv drv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13.34 l=1 nf=2 ad=1.93 as=3.87 pd=14.8 ps=29.6 $ 33 uA diode, copied 1:3 by M1 and M2
-xds drv nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=26.8 l=2 nf=4 ad=3.9 as=5.9 pd=28.6 ps=42.9 $ 67 uA sink
+xdd drv drv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 nf=2 ad=0.36 as=0.73 pd=3.08 ps=6.16 $ 6.25 uA diode, copied 1:16 by M1 and M2
+xds drv nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=27.5 l=2 nf=4 ad=4.0 as=6.0 pd=30.2 ps=45.3 $ 69 uA sink
+xdh drv hf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=2 ad=0.73 as=1.45 pd=5.58 ps=11.2 $ 25 uA sink at DC, diode above the corner
+xcg drv hf sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, zero near 500 kHz with xrg
+xrg hf nb_h vss sky130_fd_pr__res_high_po w=0.69 l=340 $ 160 kohm, holds xdh's gate at nb_h below the corner
 
 * DRIVER CURRENT LIMIT
-* A 1:20 copy of xdd compares the diode's current with 10 uA. Once xdd carries more than
-* 200 uA (xmd near three times its quiescent current, only when out clips) the excess is
-* mirrored 1:4 into o1, which holds xmd there. In normal operation sense sits near vdd.
-xsense sense drv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=1 ad=0.19 as=0.19 pd=1.92 ps=1.92 $ 1:20 copy of xdd, 1.7 uA quiescent
+* A copy of xdd at 1:3.75 compares the diode's current with 10 uA. Once xdd carries more than
+* 37.5 uA (six times its quiescent current, only when out clips) the excess is mirrored 1:4
+* into o1, which caps drv and with it the current that M1 and M2 draw from vss. In normal
+* operation sense sits near vdd.
+xsense sense drv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=1 ad=0.19 as=0.19 pd=1.92 ps=1.92 $ 1:3.75 copy of xdd, 1.7 uA quiescent
 xsenseref sense ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA reference, triode until the limit
 xsensediode sense sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the excess over 10 uA
 xpullup o1 sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1:4, outruns the first stage's pull on o1
@@ -60,4 +70,6 @@ xrz cz out vss sky130_fd_pr__res_high_po w=1.41 l=3 $ Rz about 1 kohm, keeps the
 * WIRE LOADS
 cwo1 o1 vss 10f
 cwdrv drv vss 10f
+cwhf hf vss 5f
+cwnbh nb_h vss 5f
 .ends ota_rr

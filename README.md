@@ -25,9 +25,9 @@ searches.
 | block | file | what it is |
 |---|---|---|
 | bias_gm | circuits/bias_gm.spice | constant-gm beta multiplier on res_high_po with start-up, three 10 uA sinks |
-| ota_rr | circuits/ota_rr.spice | NMOS and PMOS input pairs, folded cascode, driver with a gain of three, Cc and Rz |
+| ota_rr | circuits/ota_rr.spice | NMOS and PMOS input pairs, folded cascode, driver with a gain of 17 in the audio band and five above 500 kHz, Cc and Rz |
 | ab_core | circuits/ab_core.spice, layout/ab_core.py | M1 to M8 adaptive-load buffer (a = 0.25), Mp and Mn, MOS only, drawn |
-| zobel | circuits/zobel.spice | 16 ohm and 100 pF from each op-amp's output to vsso |
+| zobel | circuits/zobel.spice | 8 ohm and 200 pF from each op-amp's output to vsso |
 | lpf_rc | circuits/lpf_rc.spice | R1 C1 pole and multiple-feedback biquad, 1350 pF of MIM |
 | vmid | circuits/vmid.spice | two PMOS diodes in their own wells and an RC filter |
 | trim_dac | circuits/trim_dac.spice | 7-bit binary current-steering DAC, code 64 at mid-scale |
