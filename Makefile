@@ -56,7 +56,7 @@ top: rtl
 # Each signoff sim empties its own folder, so each is copied before the next. Levels
 # past the rows' own miss them, so a sim's verdict is ignored here; the plot script
 # stops on any run that printed no figure.
-LEVELS = 0.1,0.2,0.3,0.5,0.7,0.9
+LEVELS = 0.01,0.03,0.1,0.2,0.3,0.5,0.7,0.9
 SIM_COPY = build/signoff/smidgenull.sim
 SIM_FLAGS ?=
 

@@ -478,11 +478,13 @@ ab_core extracted, no mismatch), and by tools/plot_top.py from ``make top``.
 .. image:: datasheet_thd.png
 
 THD at 10 kHz into 32 ohm and 200 pF against output level, at tt and 3.3 V and at ss_hot and
-3.0 V. The harmonics keep roughly the same absolute size over level, about 60 to 90 uV of
-third harmonic at tt, so THD rises as the level falls, to -61.9 dB at 0.1 Vrms at tt and
--59.8 dB at ss_hot. We read that as the crossover of the class AB stage. The rows hold THD
-only at 0.5 and 0.7 Vrms, so no row covers the low levels. At ss_hot and 3.0 V the output
-clips between 0.7 and 0.9 Vrms (-28.2 dB at 0.9 Vrms).
+3.0 V. THD peaks where the tone's peak current first carries the output stage through the
+handover from Mp to Mn, near 0.03 Vrms (1.3 mA peak): -75.1 dB at tt and -68.5 dB at
+ss_hot. Above that level the harmonics stay between 20 and 50 uV, so THD falls as the level
+rises, to -85.4 dB at 0.7 Vrms at tt. At 0.01 Vrms the tone stays inside the handover
+(-96.2 and -85.0 dB). The rows thd_low and thd_low_typ hold 0.01 to 0.3 Vrms at 2.7 and
+3.6 V. At ss_hot and 3.0 V the output clips between 0.7 and 0.9 Vrms (-28.2 dB at
+0.9 Vrms).
 
 .. image:: datasheet_response.png
 
@@ -528,9 +530,9 @@ MIM, 0.68 mm2 for 1350 pF, dominates the macro.
      - 102
    * - ota_rr
      - 2
-     - 1684
-     - 11298
-     - 737
+     - 1702
+     - 12296
+     - 972
    * - ab_core
      - 2
      - 1222
@@ -539,8 +541,8 @@ MIM, 0.68 mm2 for 1350 pF, dominates the macro.
    * - zobel
      - 2
      - 0
-     - 50000
-     - 46
+     - 100000
+     - 92
    * - lpf_rc
      - 1
      - 0
@@ -578,5 +580,5 @@ What was not measured
 - THD is simulated at 10 kHz only, and no row covers a supply ripple rejection, a click at
   power-up, or a short on out.
 - The current from vss when out clips is simulated at six cases of corner and supply
-  only (1.09 mA at tt, 2.7 V, 0.9 Vrms against 0.91 mA unclipped, thd bench, Op-amp
+  only (1.09 mA at tt, 2.7 V, 0.9 Vrms against 0.93 mA unclipped, thd bench, Op-amp
   compensation, Current at clipping), with no row in the locked limits.

@@ -16,7 +16,7 @@ import numpy as np
 
 RUNS = Path("build/datasheet")
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
-LEVELS = 6  # the Makefile's LEVELS
+LEVELS = 8  # the Makefile's LEVELS
 
 
 def need(path):
@@ -43,8 +43,8 @@ def plot_thd(folder):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner, vdd in (("tt", "3.3"), ("ss_hot", "3.0")):
         points = thd_against_level(corner, vdd)
-        axes.plot(points[:, 0], points[:, 1], "o-", markersize=3, label=f"{corner}, {vdd} V")
-    axes.axhline(-60, color="red", linewidth=0.8, label="limit at 0.5 and 0.7 Vrms")
+        axes.semilogx(points[:, 0], points[:, 1], "o-", markersize=3, label=f"{corner}, {vdd} V")
+    axes.axhline(-60, color="red", linewidth=0.8, label="limit, 0.01 to 0.7 Vrms")
     axes.set_xlabel("output level (Vrms), 10 kHz, 32 ohm and 200 pF")
     axes.set_ylabel("THD (dB)")
     axes.set_title("THD against level (schematic, ab_core extracted)", fontsize=9)
