@@ -615,11 +615,12 @@ copies at tt and ss_cold. The sampled thd run took 451 s for eleven runs.
 Run times
 ---------
 
-From ``.ci/run`` on a clean clone of aad43cf (8 cores, empty HOME): 11 min 9 s of wall time
-and 58 min of CPU for both configurations, the logic and flow benches, the model and the
-pytest tests. signoff's spec check of the channel took 366 s and its three planted faults
-251 s; the core's configuration took under a minute. The longest single run is the top
-bench with a mismatch sample at ss_cold: its deck, rerun alone with ngspice as the CI run
-wrote it, took 136 s of CPU (user and system) in 70 s of wall time (user time about twice
-the wall time, so ngspice used more than one thread). The flow bench took 89 s of wall time
-on two cores.
+From ``.ci/run`` on a clean clone of 615ef52 (8 cores, empty HOME): 38 min 4 s of wall time
+and 254 min of CPU for both configurations, the logic and flow benches, the model and the
+pytest tests, over the 30 minutes that CI aims at. signoff's spec check of the channel took
+1726 s and its three planted faults 438 s; the core's configuration took under two minutes.
+The run of aad43cf took 11 min 9 s. The rows thd_low and model_thd_low add 40 thd runs and
+8 model runs, each thd run took 130 to 170 s at ss_cold with eight runs sharing the cores,
+and the four model runs without a tone took 320 to 514 s. The pm runs whose operating point
+came from the 500 us pseudo-transient (ss_cold, jack open) took 241 s against 143 s for the
+one that converged by gmin stepping. The flow bench took 134 s of wall time.

@@ -6,7 +6,7 @@ high-impedance node o1. From o1 the PMOS common source xmd drives the diode-and-
 node drv, M1 and M2 copy drv into the adaptive loads at A and B, and the adaptive loads
 mirror into Mp and Mn. Everything from o1 to out is the second stage, with one
 transconductance Gm2 from o1 to the output current. Cc (3.0 pF) in series with Rz (about
-1 kohm) runs from out back to o1. A Zobel leaf (16 ohm in series with 100 pF, to vsso)
+1 kohm) runs from out back to o1. A Zobel leaf (8 ohm in series with 200 pF, to vsso)
 sits on each op-amp's output, outside the drawn core.
 
 Design
@@ -18,39 +18,191 @@ circuit's second stage was a 1:1 current copy of the driver and gave x of about 
 32 ohm, so the crossover moved from 4.8 MHz into 32 ohm to 12 MHz with the jack open, past
 the output pole. We raised Gm2 instead of moving Cc:
 
-- xdd carries a third of M1's current and a sink xds takes the rest, so drv has a
-  voltage gain of three and M1 and M2 are three times xdd. The loop still sets M1 and M2 to
-  100 uA, so the quiescent current of Mp and Mn does not depend on the sink.
+- xdd carried a third of M1's current and a sink xds took the rest, so M1 and M2 were
+  three times xdd (the 1:3 driver, a voltage gain of 4.4 from o1 to drv). The loop still
+  sets M1 and M2 to 100 uA, so the quiescent current of Mp and Mn does not depend on the
+  sink.
 - xmd is twice as wide (W = 160 um, gm/ID 13 at 100 uA).
-- M1 and M2 are shorter (W = 40 um, L = 1 um), so the drv pole stays above 200 MHz.
+- M1 and M2 are shorter (W = 40 um, L = 1 um), so the drv pole stayed above 200 MHz.
 
-The second stage's small-signal transconductance is 51 mS at tt (an AC run of the stage
-with out held at AC ground), against about 20 mS before. Its internal poles, from the
-operating point at tt, are A at 90 MHz (gm5 over Mp's gate), B at 160 MHz, drv at
-210 MHz. Its phase reaches -45 deg at about 20 MHz.
+The second stage's small-signal transconductance was then 51 mS at tt (an AC run of the
+stage with out held at AC ground), against about 20 mS before. Its internal poles, from the
+operating point at tt, were A at 90 MHz (gm5 over Mp's gate), B at 160 MHz, drv at
+210 MHz, and its phase reached -45 deg at about 20 MHz. These figures belong to the 1:3
+driver and were not rerun. The next section raised the driver's gain in the audio band and
+left it near its old value above 500 kHz.
 
 The second stage's internal poles are also inside the inner Miller loop (out, Cc, o1,
 the second stage, out). With nothing on the output that loop crosses over far above
 those poles and oscillates near 35 MHz with a rail-to-rail swing, with the 200 pF
 between out and com or without it, because out and com then swing together and the
 headphone capacitance sees no voltage. The Zobel holds the inner loop: at 30 MHz it is
-16 ohm in series with 53 ohm of reactance, to vsso. Without it the kick bench oscillates
-at tt (1.2 V peak-to-peak) and an idle transient oscillates at ss_cold. With an ideal
-100 pF and no resistor the kick bench still oscillates at tt.
+8 ohm in series with 27 ohm of reactance, to vsso. Without it the kick bench oscillates,
+4.1 V peak-to-peak at tt and 3.6 V at ff_hot (a copy with the planted fault
+opamp_without_zobel). With the 1:3 driver an idle transient without it oscillated at
+ss_cold, and an ideal 100 pF with no resistor still left the kick bench oscillating at tt.
 
-Cc is sized against the largest load capacitance, 200 pF plus the Zobel. Rz near 1 kohm
+Cc is sized against the largest load capacitance, 300 pF of cable plus the Zobel. Rz near 1 kohm
 keeps the right-half-plane zero away. A larger Rz (2 kohm and up) moves the zero low
 enough to lift the loop gain near 30 MHz above 0 dB again with the jack open at ff_hot,
 so we kept the smaller one.
 
+Audio-band gain of the driver
+-----------------------------
+
+THD at low levels is set by the handover from Mp to Mn. Within about 1 mA of quiescence
+both adaptive loads sit in their diodes and the second stage's transconductance from o1 is
+small. Once one side leaves its diode, node A or B swings freely and the transconductance
+rises many times. With Miller compensation the loop sees the second stage through
+x / (1 + x), where x = Gm2 times 32 ohm, so a small x at quiescence makes the loop's gain
+move with the output current. With the 1:3 driver the DC sweep of the closed channel gave
+90 mS within 0.5 mA of quiescence (tt, 2.7 V), x of 2.9, and THD of -55.8 dB at 0.03 Vrms
+(ss_cold, 2.7 V).
+
+The driver's gain from o1 to drv now depends on frequency:
+
+- xdd, the diode that M1 and M2 copy, carries a sixteenth of M1's current (6.25 uA), so
+  drv's gain below about 100 kHz is 17 and the stage's transconductance at quiescence is
+  about four times what it was (362 mS at tt, 2.7 V, in the model's quasi-static sweep,
+  against 90 mS).
+- xdh, a second NMOS on drv, has its gate coupled to drv through xcg (2 pF) and held at
+  its own 2.5 uA reference diode through xrg (160 kohm). At DC it is a 25 uA sink. Above
+  about 500 kHz its gate follows drv and it acts as a diode, so drv's gain falls to about
+  five, near the 4.4 of the 1:3 driver, before either loop crosses over.
+- xds sinks the rest of xmd's 100 uA.
+- The Zobel is 8 ohm with 200 pF, so its resistance halves the inner loop's gain above
+  100 MHz.
+
+A single diode at 1:16 (gain 17 at every frequency) gave the same THD, but the inner loop
+kept 2 to 5 deg with the jack open at ff_hot and out rang at 60 to 110 MHz after a kick.
+Each change is in doc/failures.rst.
+
+drv's gain from o1, from AC runs of scratch copies of the pm bench's run folder (32 ohm and
+200 pF, no mismatch, drawn core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 10 kHz
+     - 100 kHz
+     - 500 kHz
+     - 1 MHz
+     - 10 MHz
+     - 100 MHz
+   * - tt, 1:3 driver
+     - 4.40
+     - 4.40
+     - 4.39
+     - 4.39
+     - 4.21
+     - 3.36
+   * - tt
+     - 17.7
+     - 13.8
+     - 6.75
+     - 5.95
+     - 5.38
+     - 4.00
+   * - ss_cold
+     - 17.6
+     - 12.1
+     - 5.91
+     - 5.37
+     - 4.91
+     - 3.58
+   * - ff_hot
+     - 17.3
+     - 15.0
+     - 7.81
+     - 6.64
+     - 5.91
+     - 4.46
+
+The inner Miller loop's phase margin, from Middlebrook double injection at Rz's end on out
+in scratch copies of the stab bench's run folder (jack open, drawn core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1:3 driver, 16 ohm Zobel (deg)
+     - present driver and Zobel (deg)
+     - crossover now (MHz)
+   * - tt
+     - 31.0
+     - 37.1
+     - 71
+   * - ss_cold
+     - 39.7
+     - 45.8
+     - 56
+   * - ff_hot
+     - 24.9
+     - 30.3
+     - 84
+   * - ss_hot
+     - 40.4
+     - 48.5
+     - 50
+
+With 32 ohm and 200 pF the inner loop keeps 35.1 deg at tt and 29.1 deg at ff_hot (30.5 and
+25.2 deg before). A 40 fC kick into o1 at ff_hot with the jack open decays within 100 ns, as
+before (0.49 mV peak-to-peak 50 to 100 ns after it, 0.010 mV from 100 to 200 ns).
+
+THD at 10 kHz into 32 ohm at the listening levels is held by the rows thd_low (-60 dB at
+every corner) and thd_low_typ (-70 dB at tt), at 2.7 and 3.6 V. The worst cases, before and
+after, from the thd bench at each corner (``signoff sim signoff/smidgenull.toml thd --corner
+C --at vdd=2.7,3.6 --at arms=0.01,0.03,0.1,0.3``):
+
+Each cell is the worse of 2.7 and 3.6 V, with the 1:3 driver before the slash and the
+present driver after it. The figures after it are from the CI run of 615ef52; those before
+it from the same bench on the previous revision. THD peaks at 0.03 Vrms, where the tone's
+peak current (1.3 mA) first carries the stage through the handover; at 0.01 Vrms it stays
+inside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.01 Vrms (dB)
+     - 0.03 Vrms (dB)
+     - 0.1 Vrms (dB)
+     - 0.3 Vrms (dB)
+   * - tt
+     - -81.4 / -92.5
+     - -60.4 / -71.1
+     - -60.6 / -71.0
+     - -67.7 / -78.2
+   * - ss_cold
+     - -78.0 / -89.6
+     - -55.8 / -67.4
+     - -57.9 / -69.0
+     - -65.7 / -76.6
+   * - ff_hot
+     - -74.0 / -83.8
+     - -65.8 / -75.5
+     - -67.0 / -76.5
+     - -72.7 / -82.4
+   * - ss_hot
+     - -67.6 / -78.4
+     - -56.4 / -66.9
+     - -59.7 / -70.0
+     - -67.1 / -77.3
+
+The worst case over the corners moved from -55.8 dB (ss_cold) to -66.9 dB (ss_hot), both at
+2.7 V and 0.03 Vrms, and THD at 0.5 and 0.7 Vrms moved from -69.8 to -80.7 dB at its worst
+(ss_cold, 2.7 V, 0.5 Vrms).
+
 Crossover and phase margin
 --------------------------
 
-From the pm bench's runs in the CI run of this revision (``signoff run
-signoff/smidgenull.toml`` through ``.ci/run``, run logs of the pm rows), with the drawn
-core extracted and the other blocks schematic, no mismatch. Open is the load capacitance
-alone between out and com. Channel and common loops, with the channel's loop gain at
-30 kHz. No run fell back to ngspice's transient operating point.
+From the pm bench's runs in the CI run of 615ef52 (``signoff run signoff/smidgenull.toml``
+through ``.ci/run``, run logs of the pm rows), with the drawn core extracted and the other
+blocks schematic, no mismatch. Open is the load capacitance alone between out and com.
+Channel and common loops, with the channel's loop gain at 30 kHz. At ss_cold the two open
+cases took their operating point from ngspice's 500 us pseudo-transient (What the benches
+can show); every other case converged by gmin stepping.
 
 .. list-table::
    :header-rows: 1
@@ -64,124 +216,124 @@ alone between out and com. Channel and common loops, with the channel's loop gai
      - loop gain at 30 kHz (dB)
    * - tt
      - 32 ohm, 200 pF
-     - 69.0
-     - 5.8
-     - 69.3
-     - 7.1
-     - 30.6
+     - 67.8
+     - 6.2
+     - 68.5
+     - 7.4
+     - 32.3
    * - tt
      - 300 ohm, 200 pF
-     - 66.6
-     - 8.5
-     - 73.4
+     - 66.9
      - 8.6
-     - 32.7
+     - 72.8
+     - 8.5
+     - 33.0
    * - tt
      - open, 200 pF
-     - 65.6
-     - 9.1
-     - 74.3
-     - 8.8
+     - 66.4
+     - 9.0
+     - 73.6
+     - 8.7
      - 33.0
    * - tt
      - open, 300 pF
-     - 57.1
-     - 9.5
-     - 69.2
+     - 59.7
      - 9.4
+     - 70.2
+     - 9.2
      - 33.0
    * - ss_cold
      - 32 ohm, 200 pF
-     - 72.0
-     - 3.7
-     - 71.1
-     - 4.8
-     - 26.7
+     - 70.5
+     - 4.1
+     - 70.2
+     - 5.0
+     - 28.8
    * - ss_cold
      - 300 ohm, 200 pF
-     - 70.7
+     - 70.8
      - 5.7
-     - 75.6
+     - 75.0
      - 5.8
-     - 29.2
+     - 29.5
    * - ss_cold
      - open, 200 pF
-     - 70.1
+     - 70.2
      - 6.1
-     - 76.8
+     - 76.2
      - 6.0
      - 29.6
    * - ss_cold
      - open, 300 pF
-     - 63.8
+     - 65.1
      - 6.3
-     - 73.5
-     - 6.3
+     - 73.9
+     - 6.2
      - 29.6
    * - ff_hot
      - 32 ohm, 200 pF
-     - 66.1
-     - 8.1
-     - 67.8
-     - 9.7
-     - 34.8
+     - 65.2
+     - 8.7
+     - 67.1
+     - 10.0
+     - 36.1
    * - ff_hot
      - 300 ohm, 200 pF
-     - 63.1
+     - 63.7
      - 11.5
-     - 71.6
-     - 11.5
-     - 36.6
+     - 71.2
+     - 11.4
+     - 36.8
    * - ff_hot
      - open, 200 pF
-     - 62.0
-     - 12.2
-     - 72.4
-     - 11.8
-     - 36.8
+     - 63.1
+     - 12.1
+     - 71.9
+     - 11.6
+     - 36.9
    * - ff_hot
      - open, 300 pF
-     - 51.7
-     - 12.9
-     - 65.4
-     - 12.9
-     - 36.8
+     - 54.9
+     - 12.8
+     - 67.4
+     - 12.5
+     - 36.9
    * - ss_hot
      - 32 ohm, 200 pF
-     - 71.7
-     - 3.8
-     - 70.9
-     - 4.9
-     - 27.0
+     - 70.2
+     - 4.1
+     - 69.9
+     - 5.2
+     - 29.1
    * - ss_hot
      - 300 ohm, 200 pF
      - 70.0
-     - 5.9
-     - 75.3
+     - 6.0
+     - 74.6
      - 6.1
-     - 29.7
+     - 30.0
    * - ss_hot
      - open, 200 pF
-     - 69.0
-     - 6.5
-     - 76.5
+     - 69.6
+     - 6.4
+     - 75.7
      - 6.3
      - 30.1
    * - ss_hot
      - open, 300 pF
-     - 61.6
-     - 6.7
-     - 72.4
+     - 63.8
      - 6.6
+     - 72.8
+     - 6.5
      - 30.1
 
-The crossover moves by a factor of 1.5 to 1.6 between 32 ohm and open with 200 pF, against 2.6
-before. Every case with 200 pF holds 55 deg (62.0 deg worst, channel, open, ff_hot). The
-loop gain at 30 kHz into 32 ohm is 26.7 dB at ss_cold and 27.0 dB at ss_hot, 1.3 dB short
-of the 28 dB that the plan's budget asks. We did not close that gap with a smaller Cc,
-since 2.5 pF leaves 36 deg open at ff_hot with the Zobel in place. The THD rows keep
-9.8 dB of margin at their worst case (ss_cold, 2.7 V, 0.5 Vrms, -69.8 dB), because the
-second stage's linearity improved with its gain.
+The crossover moves by a factor of 1.4 to 1.5 between 32 ohm and open with 200 pF (1.5 to
+1.6 with the 1:3 driver). Every case with 200 pF holds 55 deg (63.2 deg worst, channel,
+open, ff_hot), and 300 pF alone keeps 54.9 deg at ff_hot (51.7 deg with the 1:3 driver).
+The doublet in drv's gain costs most at ss_cold into 32 ohm, 70.5 deg against 72.0 deg. With
+the higher gain the loop gain at 30 kHz into 32 ohm is 28.8 dB at ss_cold and 29.1 dB at
+ss_hot (26.7 and 27.0 dB before), so it now meets the 28 dB of the plan's budget. We kept
+Cc at 3.0 pF, which holds the 300 pF case above 50 deg at ff_hot.
 
 What the benches can show
 -------------------------
@@ -201,7 +353,11 @@ What the benches can show
 
 Both ac benches (pm and stab) need an operating point, and ngspice found none at ss_cold
 with 300 ohm or no load. A 50 ohm path through 1 kH between out and com holds them
-together at DC and is open above 100 Hz.
+together at DC and is open above 100 Hz. With the driver's gain of 17, gmin stepping
+still fails in some runs at ss_cold. ngspice then falls back to a pseudo-transient, which
+the configurations run for 500 us instead of the default 10 us, so that vcm's 10 us filter
+and both loops settle; the points it gives match those that Newton finds where it converges
+(out and com at 1.3500 V).
 
 Current at clipping
 -------------------
@@ -209,26 +365,30 @@ Current at clipping
 When out clips high the loop drives o1 toward vss. Without a limit xmd then drove 1.7 mA
 at tt, 2.7 V, 0.9 Vrms and 3.1 mA at 3.6 V, 1.4 Vrms into its diode and the analog
 ground (scratch decks made from the thd run folder, with a probe in xmd's drain). The
-driver now has a current limit of four devices in ota_rr:
+driver has a current limit of four devices in ota_rr:
 
-- xsense, a 1:20 copy of the diode xdd on drv, draws 1.7 uA at quiescence.
+- xsense, a copy of the diode xdd on drv at 1:3.75 (the same length), draws 1.7 uA at
+  quiescence.
 - xsenseref, a copy of the 10 uA bias source, pulls the node sense to within a few mV of
   vdd while xsense draws less than 10 uA, so xsensediode and xpullup are off.
-- Once xdd carries more than about 200 uA (xmd near three times its 100 uA), the excess
+- Once xdd carries more than about 37.5 uA (six times its quiescent current), the excess
   over 10 uA flows through the diode xsensediode and xpullup copies it 1:4 into o1. This
-  holds o1 at the point where xmd carries about 300 uA.
+  caps drv, and with it the current that M1 and M2 draw, where the limit held it with the
+  1:3 driver (xdd at 200 uA, 1:20 copy).
 
 The limit's loop (o1, xmd, drv, xsense, xpullup) has one high-impedance node, o1, so it
-settles without ringing. The limit engages only once out is already clipped: at 0.7 Vrms
-into 32 ohm xmd peaks near 117 uA (tt, 2.7 V). We did not use a cascode in series with
-xmd (ngspice found no operating point at ss_cold in the ac benches with it) or a clamp on
-o1 (below).
+settles without ringing. The limit engages only once out is already clipped: THD at 0.5 and
+0.7 Vrms moved by 0.03 dB or less when it was added to the present driver. With the 1:20
+copy kept from the 1:3 driver, the limit tripped 0.37 V higher on drv, and the peak current
+from vss rose to 1.34 mA at tt, 2.7 V, 0.9 Vrms (design review, LV1). We did not use a
+cascode in series with xmd (ngspice found no operating point at ss_cold in the ac benches
+with it) or a clamp on o1 (below).
 
 Peak current from vss in the thd bench, on the schematic with the drawn core extracted,
 from ``signoff sim signoff/smidgenull.toml thd --corner C --at vdd=V --at arms=A``. The
 unclipped figure is the same corner and supply at 0.7 Vrms, or at 0.5 Vrms for 2.7 V
-away from tt. Before the limit, 2.46 mA comes from the same run on the previous revision
-and 3.92 mA from its scratch copy with the probe in xmd.
+away from tt. Without a limit, 2.46 mA comes from the same run on the 1:3 driver and
+3.92 mA from its scratch copy with the probe in xmd.
 
 .. list-table::
    :header-rows: 1
@@ -236,60 +396,66 @@ and 3.92 mA from its scratch copy with the probe in xmd.
    * - corner
      - supply (V)
      - tone (Vrms)
-     - before (mA)
-     - with the limit (mA)
-     - unclipped (mA)
+     - no limit, 1:3 driver (mA)
+     - limit, 1:3 driver (mA)
+     - present (mA)
+     - unclipped, present (mA)
    * - tt
      - 2.7
      - 0.9
      - 2.46
      - 1.09
-     - 0.91
+     - 1.09
+     - 0.93
    * - tt
      - 3.6
      - 1.4
      - 3.92
      - 1.23
-     - 1.01
+     - 1.28
+     - 1.04
    * - ss_cold
      - 2.7
      - 0.9
      - not run
      - 0.84
-     - 0.68
+     - 0.94
+     - 0.70
    * - ss_hot
      - 2.7
      - 0.9
      - not run
      - 1.13
-     - 0.91
+     - 1.02
+     - 0.93
    * - ff_hot
      - 2.7
      - 0.9
      - not run
      - 1.48
-     - 1.24
+     - 1.35
+     - 1.27
    * - ff_hot
      - 3.6
      - 1.4
      - not run
      - 1.64
-     - 1.36
+     - 1.53
+     - 1.40
 
-Every clipped case stays within 1.24 times its unclipped figure. We ran thd, pm (all four
-loads), stab and noise at every corner and iq at tt, ss_cold and ff_hot with the limit
-(``signoff sim signoff/smidgenull.toml BENCH --corner C``), and compared them with runs of
-the previous revision where we had them:
+Every clipped case stays within 1.34 times its unclipped figure (ss_cold). When the limit
+was first added to the 1:3 driver we ran thd, pm (all four loads), stab and noise at every
+corner and iq at tt, ss_cold and ff_hot (``signoff sim signoff/smidgenull.toml BENCH
+--corner C``), and compared them with runs without it:
 
-- thd at all four corners moves by 0.01 dB or less (-69.8 dB worst, ss_cold, 2.7 V,
+- thd at all four corners moved by 0.01 dB or less (-69.8 dB worst, ss_cold, 2.7 V,
   0.5 Vrms).
-- pm at tt and ff_hot moves by 0.2 deg or less (62.0 deg open and 51.7 deg with 300 pF
-  at ff_hot, against 62.1 and 51.9 deg). At ss_cold and ss_hot it is within 0.1 deg of
-  the table above.
-- stab at ss_cold and ff_hot and noise at ss_hot (17.5 uV) are unchanged.
-- The quiescent current of an idle transient without mismatch is 305.7 uA at tt with and
+- pm at tt and ff_hot moved by 0.2 deg or less (62.0 deg open and 51.7 deg with 300 pF
+  at ff_hot, against 62.1 and 51.9 deg). At ss_cold and ss_hot it was within 0.1 deg.
+- stab at ss_cold and ff_hot and noise at ss_hot (17.5 uV) were unchanged.
+- The quiescent current of an idle transient without mismatch was 305.7 uA at tt with and
   without the limit (a scratch deck from the iq run folder). The iq row's mismatch samples
-  moved (159 to 215 uA before, 165 to 223 uA now at ss_cold, 451 to 541 uA at ff_hot),
+  moved (159 to 215 uA before, 165 to 223 uA after at ss_cold, 451 to 541 uA at ff_hot),
   because the new devices take draws of their own.
 
 An NMOS clamp from vdd to o1, its gate set by a replica of xmd at 320 uA through an NMOS
@@ -301,6 +467,8 @@ so the bias source fell into triode and o1 still fell to 1.36 V. It gave 1.94 mA
 Open after this revision
 ------------------------
 
-- The loop gain at 30 kHz stays 1.3 dB under the plan's 28 dB budget at ss_cold (above).
-- Cables above 300 pF between out and com are outside what the op-amp holds: 51.7 deg
-  with 300 pF alone at ff_hot (row pm_cable_channel), 46 deg with 400 pF, 14 deg with 1 nF.
+- Cables above 300 pF between out and com are outside what the op-amp holds: 54.9 deg
+  with 300 pF alone at ff_hot (row pm_cable_channel). 46 deg with 400 pF and 14 deg with
+  1 nF were measured with the 1:3 driver and not rerun.
+- The inner Miller loop keeps 30 deg at ff_hot with the jack open (Audio-band gain of the
+  driver). No row holds that figure; the stab rows judge the ring after a kick instead.

@@ -37,7 +37,8 @@ where that run is not built yet.
      - high
      - Loop gain budgeted as A over noise gain at 30 kHz.
      - thd rows at every corner; the pm bench prints the loop gain at 30 kHz. model_thd at
-       every corner, and the goal thd_model_error_db (model -74.99 dB against -75.0 dB).
+       every corner, and the goal thd_model_error_db (model -86.12 dB against -85.44 dB in the
+       CI run of 615ef52; -74.99 against -75.0 dB with the 1:3 driver).
    * - DR4
      - Trim steps reach the output through the noise gain and ring; an early strobe keeps
        a wrong decision.
@@ -124,15 +125,18 @@ the schematic with the drawn ab_core extracted, unless stated.
      - Driver with a voltage gain of three (1:3 diode and a sink), Cc 3.0 pF, a Zobel leaf
        at each output. doc/compensation.rst.
      - pm_open_channel, pm_open_common, pm_300_channel and pm_300_common at every corner;
-       64.7 deg worst (channel, open, ff_hot).
+       64.7 deg worst (channel, open, ff_hot) then, 63.2 deg in the CI run of 615ef52.
    * - DR13
      - The loop-gain budget could not be met, and THD at 0.5 Vrms, 2.7 V, ss_cold had
        0.3 dB of margin.
      - high
      - Output stage linearity from the higher Gm2; loop gain at 30 kHz 26.7 dB at ss_cold
-       into 32 ohm (CI run), 1.3 dB short of the restated 28 dB budget.
-     - thd rows at every corner (-69.8 dB worst, ss_cold, 2.7 V, 0.5 Vrms); thd_extracted
-       in the drawn core's configuration (-74.0 and -73.2 dB). The model agrees with thd_typ within 0.01 dB (goal thd_model_error_db).
+       into 32 ohm with the 1:3 driver, 1.3 dB short of the restated 28 dB budget.
+     - thd rows at every corner (-69.8 dB worst, ss_cold, 2.7 V, 0.5 Vrms, with the 1:3
+       driver; -80.7 dB with the driver of the review of the driver change below);
+       thd_extracted in the drawn core's configuration (-86.4 and -83.6 dB now). The loop
+       gain at 30 kHz is now 28.8 dB at ss_cold. The model agrees with thd_typ within
+       0.68 dB (goal thd_model_error_db).
    * - DR14
      - The iq bench's 0.5 us step could not see a ring near 10 to 14 MHz.
      - medium
@@ -146,19 +150,21 @@ the schematic with the drawn ab_core extracted, unless stated.
      - medium
      - A 1:20 copy of the driver's diode mirrors its current above 200 uA back into o1,
        which holds the driver near 300 uA: 1.09 mA at tt, 2.7 V, 0.9 Vrms and 1.23 mA at
-       3.6 V, 1.4 Vrms (Op-amp compensation, Current at clipping).
+       3.6 V, 1.4 Vrms (Op-amp compensation, Current at clipping). With the present driver
+       the copy is 1:3.75 (LV1): 1.09 and 1.28 mA.
      - thd bench prints ivss_peak_ma.
    * - DR16
      - The Zobel network was 16 ohm, not 25 ohm, and acts as 100 pF between 5 and 20 MHz.
      - low
      - Kept, since the inner loop needs it with the jack open, as its own leaf zobel
-       outside the drawn core; its comment gives 16 ohm.
+       outside the drawn core. It is 8 ohm with 200 pF since the driver change (LV5).
      - stab bench with and without it (the planted fault removes it).
    * - DR17
      - Out - com still moved 0.19 mV in the 10 us before a strobe at ss_cold.
      - medium
      - SETTLE_CYCLES of 6. Five left 0.059 mV at ss_hot.
-     - strobe_error row at every corner (0.011 mV worst, ss_hot); offset_cal.
+     - strobe_error row at every corner (0.011 mV worst, ss_hot; 0.0104 mV in the CI run
+       of 615ef52); offset_cal.
 
 Review of the compensation change
 ---------------------------------
@@ -212,3 +218,109 @@ The reader also recomputed the Zobel's resistance (14.2 to 18.6 ohm over the cor
 (860 to 1120 ohm), Cc (3.0 pF), the sink's independence from the quiescent current, the
 worst THD (-69.7 dB) and the slew rate (about 3 V/us), and ran a 20 us ramp and a 30 pC
 kick at ff_hot without a ring. The pm table, Gm2 and the pole figures were not rerun.
+
+Third round: beyond the specification
+-------------------------------------
+
+The plan's third revision adds linearity at every listening level, an output current
+limit, and quiet transitions (standby, a soft start of com, a parked channel that
+calibrates through a replica stage, mute and under-voltage lockout). Its review found the
+cases below. Only the linearity at every level is built so far (next section). The parts
+that these findings cover are later work of this revision and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - DR18
+     - The parked loop had no phase margin with out held at com by the headphone.
+     - high
+     - Rz moves to outc while parked; a capacitor across the divider's upper leg.
+     - pm_parked row and the top bench's strobe error; not built yet (aux_loop).
+   * - DR19
+     - With both output stages on one drv, out would sit at half the replica's offset.
+     - medium
+     - One edge of run, no overlap.
+     - pop_unpark and pop_mute rows; not built yet.
+   * - DR20
+     - The unpark budget did not close, and point resampling misreads short glitches.
+     - medium
+     - Pop budgeted as 0.97 times the residual plus the glitch, measured on 1 us bins.
+     - Tests of the A-weighted peak and the pop rows; not built yet.
+   * - DR21
+     - Standby current was 2.5 to 12 times the limit.
+     - medium
+     - com_run cuts vmid's stack, bias_en cuts the start-up pull-up.
+     - standby row; not built yet.
+   * - DR22
+     - A late vdd calibrated a dead channel.
+     - medium
+     - uvlo parks the channel and resets the logic.
+     - uvlo rows and the late-vdd top run; not built yet.
+
+Review of the driver change
+---------------------------
+
+Low-level THD was raised by giving the driver a gain of 17 in the audio band, with a
+capacitively coupled second diode xdh that brings it back to five above 500 kHz, and a
+Zobel of 8 ohm and 200 pF (Op-amp compensation, Audio-band gain of the driver). A reader
+with no part in the change read the specification and a one-page note of it, and worked
+the cases below by hand and with small Python models, with no circuit simulation. The
+covering runs are on the schematic with the drawn ab_core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - LV1
+     - The limit still tripped at 200 uA in xdd, but with xdd 5.3 times smaller that
+       let drv rise about 0.37 V further before it acted. The peak current from vss with
+       out clipped rose from 1.09 to 1.34 mA (tt, 2.7 V, 0.9 Vrms).
+     - medium
+     - xsense is W/L 0.67/1, 1:3.75 of xdd at the same length, so the limit caps drv where
+       it did before: 1.09 mA at tt, 2.7 V, 0.9 Vrms and 1.28 mA at 3.6 V, 1.4 Vrms. THD at
+       0.5 and 0.7 Vrms moved by 0.03 dB or less.
+     - thd bench at 0.9 and 1.4 Vrms, which prints ivss_peak_ma (Op-amp compensation,
+       Current at clipping).
+   * - LV2
+     - The note's share x / (1 + x) of 0.6 at quiescence does not follow from its own
+       90 mS at DC, which gives 0.74.
+     - low
+     - None needed. The expected gain in THD, 13 dB by the reader's figures, stands
+       against 11.5 dB measured at ss_cold, 2.7 V, 0.03 Vrms.
+     - thd_low at every corner.
+   * - LV3
+     - Phase margin was given at ff_hot only, while the new pole and zero cost most at
+       ss_cold, 2.7 V, where the second stage's gain into 32 ohm is lowest.
+     - low
+     - None needed once every corner holds.
+     - pm rows at every corner with every load (Op-amp compensation, Crossover and phase
+       margin).
+   * - LV4
+     - xrg was the only DC path from xdh's gate, so each fast step of drv pushed 1.3 to
+       1.6 pC into the shared bias node nb_n, 4 to 5 uA for about 1 us against its 10 uA.
+     - low
+     - xrg ends on a 2.5 uA diode of its own (xhp, xhn), which feeds xdh alone.
+     - The netlist. The clipping runs of LV1 do not probe the bias nodes.
+   * - LV5
+     - The note gave no area: the Zobels add 0.1 mm2 of MIM, xcg 0.002 mm2.
+     - low
+     - Recorded in the datasheet's block areas.
+     - tools/block_area.py in the datasheet.
+
+The reader also checked the note's sums, the headroom of the new devices at the worst
+corners, the quiescent current (set by the loop, not by the driver's load), the noise of
+xrg and xdh (10 to 25 nV at the output), the settling of a 25 mV trim step to 0.05 mV
+(1.8 us before, 2.3 us after), slewing and recovery from clipping, and the 300 ohm and open
+loads, and found them sound. It could not check the transfer of the output buffer, the
+limit loop's own stability or the extracted parasitics.

@@ -229,3 +229,49 @@ schematic, or from scratch decks made from its run folder, as stated.
      - The kit gives a fully-on g5v0d10v5 NFET negative thermal noise.
      - It is counted as zero, and the run fails unless the other generators add up to
        ngspice's total within 1%.
+   * - 32
+     - THD at 10 kHz rose as the level fell: -55.8 dB at 0.03 Vrms and -57.9 dB at
+       0.1 Vrms at ss_cold and 2.7 V, -60.4 dB at tt (thd bench, levels 0.01 to 0.3 Vrms).
+     - The output stage's transconductance from o1 was 90 mS within 0.5 mA of quiescence
+       and rose past 1 S once one adaptive load left its diode (a DC sweep of the closed
+       channel at tt, 2.7 V). Against 32 ohm the Miller loop's share x / (1 + x) moved by a
+       quarter through the handover from Mp to Mn.
+     - drv's gain raised from 3 to 17 in the audio band (xdd 1:16 of M1): -67.2 dB worst.
+   * - 33
+     - With xdd alone at 1:12 or 1:16 the inner Miller loop kept 2 to 5 deg at ff_hot with
+       the jack open, and out rang at 60 to 110 MHz for 0.4 us after the stab bench's kick
+       (scratch copies of the stab and pm run folders).
+     - The second stage's gain at 100 MHz rose with its audio-band gain, and xdd's smaller
+       gm put drv's pole near 70 MHz.
+     - xdh, coupled to drv through 2 pF, makes drv's gain fall to five above 500 kHz: 40 deg
+       at ff_hot with the Zobel of failure 35.
+   * - 34
+     - A first shunt of 2.5 kohm and 3.3 pF from drv to vss removed the ring but left the
+       main loop with -35 deg at ff_hot with 200 pF alone (pm bench, scratch copy).
+     - Its pole and zero, at 5 and 20 MHz, sat at the main loop's crossover, where the
+       second stage's gain into the load is only about two.
+     - The corner moved down to 120 to 500 kHz with the capacitively coupled diode xdh.
+   * - 35
+     - With the coupled diode the inner loop kept 23 to 25 deg at ff_hot with the jack
+       open, against 30 deg before the change.
+     - The second stage's gain above 500 kHz is five, not three.
+     - Zobel 8 ohm and 200 pF instead of 16 ohm and 100 pF: 40 deg, and the main loop's
+       margin with 300 pF alone at ff_hot stays at 52 deg.
+   * - 36
+     - A capacitor of 0.5 to 1 pF from o1 to vss, or Rz raised to 2.3 kohm, to lower the
+       inner loop's gain made both op-amps oscillate rail to rail at 56 to 70 MHz at ff_hot
+       with the jack open (scratch stab runs).
+     - Each adds a pole of Rz with o1's capacitance inside the inner loop, where its gain is
+       still above one.
+     - Dropped. A shorter Rz damped the ring a little but cost the main loop's margin.
+   * - 37
+     - ngspice found no operating point at ss_cold in the pm bench (32 ohm and jack open)
+       and the stab bench (32 ohm). Its pseudo-transient fallback stopped with com at 0.76
+       to 0.98 V instead of 1.35 V, and the figures came from that state (ring_32 read
+       0.96 and 10.4 mV, pm_channel 66.3 deg instead of 69.9 deg).
+     - With the driver's gain of 17, gmin stepping meets a fold on its path in some runs,
+       and the pseudo-transient ran only 10 us, one time constant of vcm's filter. A 1 Tohm
+       shunt on every node and more iterations a gmin step each cured some runs and broke
+       others. A power-up transient of the same circuit settles at 1.35 V within 100 us.
+     - The configurations allow 1000 iterations a gmin step and run the pseudo-transient
+       for 500 us, which gives out and com at 1.3500 V, as Newton does where it converges.

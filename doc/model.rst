@@ -104,9 +104,9 @@ the band (it is printed as ``pwm_carrier_out_mv``).
 Results
 -------
 
-All figures are from the model, run as
-``signoff sim signoff/smidgenull.toml model --corner C`` for each corner C, with ab_core
-extracted and the other blocks schematic. The THD rows run at 3.0 V and 3.6 V with
+All figures are from the model in the CI run of 615ef52 (``signoff run`` through
+``.ci/run``, the model bench's command logs), with ab_core extracted and the other blocks
+schematic. The THD rows run at 3.0 V and 3.6 V with
 0.7 Vrms, the row for the agreement goal at tt and 3.3 V. The transistor figures are from
 the thd and noise rows of the CI run of the channel with the extracted ab_core, as the
 Results table of the README gives them (worst of 3.0 V and 3.6 V for THD).
@@ -120,65 +120,65 @@ Results table of the README gives them (worst of 3.0 V and 3.6 V for THD).
      - ff_hot
      - ss_hot
    * - model THD at 3.0 V (dB)
-     - -74.71
-     - -73.61
-     - -77.91
-     - -73.15
+     - -85.77
+     - -85.73
+     - -87.85
+     - -84.25
    * - model THD at 3.6 V (dB)
-     - -75.24
-     - -74.72
-     - -78.14
-     - -73.96
+     - -86.42
+     - -86.92
+     - -88.21
+     - -85.14
    * - first-order estimate, 3.0 V (dB)
-     - -74.84
-     - -73.77
-     - -78.06
-     - -73.29
+     - -85.34
+     - -84.99
+     - -87.65
+     - -83.63
    * - transistor THD, worst of 3.0 V and 3.6 V (dB)
-     - -74.9
-     - -74.0
-     - -77.9
-     - -73.3
+     - -85.5
+     - -85.4
+     - -87.5
+     - -83.6
    * - H3 at 3.0 V (dB)
-     - -77.89
-     - -75.87
-     - -82.74
-     - -75.25
+     - -88.91
+     - -87.94
+     - -92.67
+     - -86.31
    * - loop gain at 30 kHz, 3.0 V (dB)
-     - 30.2
-     - 27.8
-     - 34.3
-     - 27.7
+     - 32.0
+     - 29.8
+     - 35.7
+     - 29.7
    * - noise gain at 30 kHz
      - 6.17
      - 6.32
      - 5.21
      - 6.20
    * - Zol and Zcl at 30 kHz, 3.0 V (ohm)
-     - 8.25, 0.255
-     - 8.59, 0.345
-     - 7.33, 0.143
-     - 9.39, 0.382
+     - 2.93, 0.074
+     - 2.81, 0.090
+     - 2.80, 0.046
+     - 3.48, 0.112
    * - model noise (uVrms)
-     - 13.26
-     - 14.55
+     - 13.25
+     - 14.54
      - 12.83
-     - 17.55
+     - 17.53
    * - of it op-amp, resistors, DAC, bias (uV)
      - 10.41, 7.89, 2.25, 0.05
-     - 11.58, 8.32, 2.90, 0.08
-     - 10.18, 7.54, 2.01, 0.08
-     - 13.76, 10.42, 3.17, 0.10
+     - 11.57, 8.31, 2.89, 0.08
+     - 10.18, 7.54, 2.01, 0.07
+     - 13.75, 10.41, 3.17, 0.10
    * - transistor noise (uVrms)
      - 13.2
      - 14.5
      - 12.8
      - 17.5
    * - attenuation at 384 kHz (dB)
-     - -62.47
-     - -68.04
-     - -56.27
-     - -69.41
+     - -62.41
+     - -67.95
+     - -56.23
+     - -69.33
    * - PWM THD+N (dB)
      - -93.3
      - -91.3
@@ -195,12 +195,35 @@ Results table of the README gives them (worst of 3.0 V and 3.6 V for THD).
      - 0.765
      - 0.574
 
-At tt and 3.3 V the model gives -74.99 dB against -75.0 dB for the transistor row
-thd_typ, 0.01 dB apart. We compared only that one figure for the agreement goal and the
-thd rows above as a check. The model was not adjusted to either. Its only settings are the
-sweep rate, the 20 mV hold limit, the 5 mV span of the quiescent slope and the number of
-harmonics, and at tt the THD moves by less than 0.001 dB between 16 and 100 harmonics. At tt the stage's incremental gain at the
-positive and negative peaks is 98 and 130 times its quiescent value (3.3 V).
+At tt and 3.3 V the model gives -86.12 dB against -85.44 dB for the transistor row
+thd_typ, 0.68 dB apart (goal thd_model_error_db). We compared only that one figure for the
+agreement goal and the thd rows above as a check. The model was not adjusted to either. Its
+only settings are the sweep rate, the 20 mV hold limit, the 5 mV span of the quiescent
+slope and the number of harmonics. At tt the stage's incremental gain at the positive and
+negative peaks is 95 and 125 times its quiescent value (3.3 V).
+
+The row model_thd_low runs the model at 0.1 Vrms, 2.7 V and 3.6 V, where the tone's peaks
+carry the stage through the handover from Mp to Mn. Worst of the two supplies, against the
+thd_low row's runs at 0.1 Vrms in the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+   * - model THD at 0.1 Vrms (dB)
+     - -71.34
+     - -69.66
+     - -76.70
+     - -70.49
+   * - transistor THD at 0.1 Vrms (dB)
+     - -70.99
+     - -69.05
+     - -76.50
+     - -69.99
 
 The PWM THD+N is set by the channel's noise, since uniform sampling at 384 kHz leaves its
 harmonics near -100 dB. The attenuation at 384 kHz matches the ac bench (-62.5 dB at tt and
@@ -209,8 +232,10 @@ harmonics near -100 dB. The attenuation at 384 kHz matches the ac bench (-62.5 d
 Limits of the model
 -------------------
 
-- The stage is taken as memoryless. Its internal poles lie above 90 MHz, far above the
-  harmonics that matter.
+- The stage is taken as memoryless, with the curve of a sweep at 1 V/ms. The driver's
+  gain falls from 17 to about 14 at 100 kHz and to about 6 by 1 MHz, so the balance's
+  harmonics above about 100 kHz meet a smaller stage gain than the curve gives. THD counts
+  harmonics up to the tenth (100 kHz), and the agreement figures above include this error.
 - The model refuses a swing past the curve that the follower held. At 2.7 V and 0.7 Vrms
   the stage clips, and a run there stops with an error instead of a figure. No locked row
   runs the model at that supply.
@@ -218,10 +243,12 @@ Limits of the model
 - Noise is an estimate from ``.noise``, with no periodic noise of the clocked parts.
 
 A planted fault, tests/faults/cc_a_decade_large.patch, draws Cc at 30 pF. With it the
-model's loop gain at 30 kHz falls from 30.2 to 10.5 dB and its THD at tt rises to
--56.5 dB at 3.0 V and -56.9 dB at 3.6 V, so the model_thd row fails
-(``signoff sim signoff/smidgenull.toml model --corner tt`` on a patched copy).
+model's THD at 0.1 Vrms at tt rises to -53.7 dB at 2.7 V and -55.7 dB at 3.6 V, so the
+model_thd_low row fails (``signoff sim signoff/smidgenull.toml model --corner tt --at
+arms=0.1 --at vdd=2.7,3.6`` on a patched copy; the CI run's faults check caught it too).
+The fault was first aimed at model_thd at 0.7 Vrms, where the present channel keeps more
+than 20 dB of margin, so that row would no longer catch it.
 
-The four model runs at tt took 68 s of CPU together, as ``time`` reported for the signoff
-sim command. The measurement code has its own tests in
+In the CI run of 615ef52, with eight runs sharing the cores, the model run without a tone
+took 427 s at tt and each run with a tone 130 to 155 s. The measurement code has its own tests in
 tests/test_model_signal.py.
