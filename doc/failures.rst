@@ -236,15 +236,17 @@ schematic, or from scratch decks made from its run folder, as stated.
        and rose past 1 S once one adaptive load left its diode (a DC sweep of the closed
        channel at tt, 2.7 V). Against 32 ohm the Miller loop's share x / (1 + x) moved by a
        quarter through the handover from Mp to Mn.
-     - drv's gain raised from 3 to 17 in the audio band (xdd 1:16 of M1): -67.2 dB worst.
+     - drv's voltage gain raised from 4.4 to 17 in the audio band (xdd 1:16 of M1):
+       -66.9 dB worst (ss_hot, 2.7 V, 0.03 Vrms, CI run of 615ef52).
    * - 33
      - With xdd alone at 1:12 or 1:16 the inner Miller loop kept 2 to 5 deg at ff_hot with
        the jack open, and out rang at 60 to 110 MHz for 0.4 us after the stab bench's kick
-       (scratch copies of the stab and pm run folders).
+       (scratch copies of the stab and pm run folders, ab_core's schematic).
      - The second stage's gain at 100 MHz rose with its audio-band gain, and xdd's smaller
        gm put drv's pole near 70 MHz.
      - xdh, coupled to drv through 2 pF, makes drv's gain fall to five above 500 kHz: 40 deg
-       at ff_hot with the Zobel of failure 35.
+       at ff_hot with the Zobel of failure 35 on ab_core's schematic, 30.3 deg with the drawn
+       core extracted (24.9 deg before the change).
    * - 34
      - A first shunt of 2.5 kohm and 3.3 pF from drv to vss removed the ring but left the
        main loop with -35 deg at ff_hot with 200 pF alone (pm bench, scratch copy).
@@ -253,14 +255,15 @@ schematic, or from scratch decks made from its run folder, as stated.
      - The corner moved down to 120 to 500 kHz with the capacitively coupled diode xdh.
    * - 35
      - With the coupled diode the inner loop kept 23 to 25 deg at ff_hot with the jack
-       open, against 30 deg before the change.
+       open, against 30 deg before the change (scratch runs on ab_core's schematic).
      - The second stage's gain above 500 kHz is five, not three.
-     - Zobel 8 ohm and 200 pF instead of 16 ohm and 100 pF: 40 deg, and the main loop's
-       margin with 300 pF alone at ff_hot stays at 52 deg.
+     - Zobel 8 ohm and 200 pF instead of 16 ohm and 100 pF: 40 deg on the schematic, and
+       the main loop's margin with 300 pF alone at ff_hot is 54.9 deg (CI run of 615ef52,
+       drawn core extracted).
    * - 36
      - A capacitor of 0.5 to 1 pF from o1 to vss, or Rz raised to 2.3 kohm, to lower the
        inner loop's gain made both op-amps oscillate rail to rail at 56 to 70 MHz at ff_hot
-       with the jack open (scratch stab runs).
+       with the jack open (scratch stab runs, ab_core's schematic).
      - Each adds a pole of Rz with o1's capacitance inside the inner loop, where its gain is
        still above one.
      - Dropped. A shorter Rz damped the ring a little but cost the main loop's margin.
@@ -268,7 +271,8 @@ schematic, or from scratch decks made from its run folder, as stated.
      - ngspice found no operating point at ss_cold in the pm bench (32 ohm and jack open)
        and the stab bench (32 ohm). Its pseudo-transient fallback stopped with com at 0.76
        to 0.98 V instead of 1.35 V, and the figures came from that state (ring_32 read
-       0.96 and 10.4 mV, pm_channel 66.3 deg instead of 69.9 deg).
+       0.96 mV in a signoff sim run and 10.4 mV in the CI run of 3b41ae0, which failed on
+       it; pm_channel read 66.3 deg instead of 69.9 deg).
      - With the driver's gain of 17, gmin stepping meets a fold on its path in some runs,
        and the pseudo-transient ran only 10 us, one time constant of vcm's filter. A 1 Tohm
        shunt on every node and more iterations a gmin step each cured some runs and broke
