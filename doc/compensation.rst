@@ -148,7 +148,8 @@ in scratch copies of the stab bench's run folder (jack open, drawn core extracte
 
 With 32 ohm and 200 pF the inner loop keeps 35.1 deg at tt and 29.1 deg at ff_hot (30.5 and
 25.2 deg before). A 40 fC kick into o1 at ff_hot with the jack open decays within 100 ns, as
-before (0.49 mV peak-to-peak 50 to 100 ns after it, 0.010 mV from 100 to 200 ns).
+before: 0.49 mV peak-to-peak 50 to 100 ns after it and 0.010 mV from 100 to 200 ns (a
+scratch copy of the stab run folder, drawn core extracted).
 
 THD at 10 kHz into 32 ohm at the listening levels is held by the rows thd_low (-60 dB at
 every corner) and thd_low_typ (-70 dB at tt), at 2.7 and 3.6 V. The worst cases, before and
@@ -202,7 +203,7 @@ through ``.ci/run``, run logs of the pm rows), with the drawn core extracted and
 blocks schematic, no mismatch. Open is the load capacitance alone between out and com.
 Channel and common loops, with the channel's loop gain at 30 kHz. At ss_cold the two open
 cases took their operating point from ngspice's 500 us pseudo-transient (What the benches
-can show); every other case converged by gmin stepping.
+can show); every other case converged without it.
 
 .. list-table::
    :header-rows: 1
@@ -327,10 +328,11 @@ can show); every other case converged by gmin stepping.
      - 6.5
      - 30.1
 
-The crossover moves by a factor of 1.4 to 1.5 between 32 ohm and open with 200 pF (1.5 to
+The crossover moves by a factor of 1.4 to 1.6 between 32 ohm and open with 200 pF (1.5 to
 1.6 with the 1:3 driver). Every case with 200 pF holds 55 deg (63.2 deg worst, channel,
 open, ff_hot), and 300 pF alone keeps 54.9 deg at ff_hot (51.7 deg with the 1:3 driver).
-The doublet in drv's gain costs most at ss_cold into 32 ohm, 70.5 deg against 72.0 deg. With
+The channel's margin into 32 ohm fell most at ss_cold, 70.5 deg against 72.0 deg, where
+the review of the change expected drv's pole and zero to cost most (LV3). With
 the higher gain the loop gain at 30 kHz into 32 ohm is 28.8 dB at ss_cold and 29.1 dB at
 ss_hot (26.7 and 27.0 dB before), so it now meets the 28 dB of the plan's budget. We kept
 Cc at 3.0 pF, which holds the 300 pF case above 50 deg at ff_hot.
