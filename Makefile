@@ -75,6 +75,19 @@ datasheet-runs:
 datasheet-plots:
 	$(PYTHON) tools/plot_datasheet.py doc
 
+# QUIESCENT SPREAD
+# The iq bench with 40 mismatch samples at the three corners that bound it; a sim's verdict
+# is ignored here, and the script fails on a missing sample or a spread outside 150 to 600 uA.
+IQ_SAMPLES = 40
+
+.PHONY: iq-spread
+iq-spread:
+	rm -rf build/iq_spread
+	-signoff sim $(CONFIG) iq --corner ss_cold --samples $(IQ_SAMPLES) --out build/iq_spread/ss_cold $(SIM_FLAGS)
+	-signoff sim $(CONFIG) iq --corner ff_hot --samples $(IQ_SAMPLES) --out build/iq_spread/ff_hot $(SIM_FLAGS)
+	-signoff sim $(CONFIG) iq --corner ss_hot --samples $(IQ_SAMPLES) --out build/iq_spread/ss_hot $(SIM_FLAGS)
+	$(PYTHON) tools/iq_spread.py build/iq_spread $(IQ_SAMPLES)
+
 # TESTS
 .PHONY: build test signoff pytest
 build: rtl gmid layout

@@ -26,7 +26,30 @@ xm8 b vb2 zb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * OUTPUT DEVICES
 * Every NMOS body, Mn's too, is on vss, the one net that taps the substrate, so vsso carries
 * only Mn's source current.
-xmp out a vddo vddo sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=0.5 nf=60 ad=174 as=180 pd=1237 ps=1273 $ 300 uA quiescent, 31 mA at 0.5 V, ss 85 C
-xmn out b vsso vss sky130_fd_pr__nfet_g5v0d10v5 w=420 l=0.5 nf=30 ad=61 as=63 pd=439 ps=455 $ 300 uA quiescent, b = 30
+xmp out a vddo vddo sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=0.5 nf=58 ad=174 as=180 pd=1217 ps=1259 $ 300 uA quiescent, 31 mA at 0.5 V, ss 85 C
+xmn out b vsso vss sky130_fd_pr__nfet_g5v0d10v5 w=420 l=0.5 nf=110 ad=60.9 as=62.0 pd=452 ps=460 $ 300 uA quiescent, b = 30
+
+* OUTPUT CURRENT LIMIT, SOURCE SIDE
+* A is held above rp, the gate of a 1:2857 copy of Mp that carries 20 uA, by the follower
+* xbpf: Mp then carries no more than 2857 times the copy's current, about 55 mA at ff_hot
+* and 48 mA at ss_hot (short bench, schematic). The follower answers within a nanosecond,
+* so it also stops the spike when a short kicks drv through Cc. It is off in normal use:
+* at 31 mA A sits about 0.3 V above rp. xbpk holds gp while A falls.
+xbpr rp rp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ copy of Mp, 20 uA, from vdd so that iq stays Mp's alone
+xbpg gp gp rp vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift by one NMOS vgs, 5 uA
+xbpi gp ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into the level shift
+xbps rp nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 25 uA sink, the copy's 20 uA and the shift's 5 uA
+xbpf vdd gp a vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=15 ad=13.5 as=15.4 pd=107 ps=122 $ follower, outruns M1 when a short kicks drv
+xbpk vss gp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=10 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7 $ 1 pF on gp
+
+* OUTPUT CURRENT LIMIT, SINK SIDE
+* B is held below rn, the gate of a 1:2000 copy of Mn that carries 30 uA, by the PMOS
+* follower xbnf. M4's 120 uA is all that pulls B up, so the follower is smaller.
+xbnr rn rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ copy of Mn, 30 uA, L=1 to halve its current
+xbng gn gn rn vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift by one PMOS vsg, 5 uA
+xbns gn nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA out of the level shift
+xbni rn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2 $ 35 uA source, the copy's 30 uA and the shift's 5 uA
+xbnf vss gn b vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=45.8 ps=55 $ follower, outruns M4
+xbnk vdd gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=10 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7 $ 1 pF on gn
 
 .ends ab_core

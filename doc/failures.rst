@@ -279,3 +279,41 @@ schematic, or from scratch decks made from its run folder, as stated.
        others. A power-up transient of the same circuit settles at 1.35 V within 100 us.
      - The configurations allow 1000 iterations a gmin step and run the pseudo-transient
        for 500 us, which gives out and com at 1.3500 V, as Newton does where it converges.
+   * - 38
+     - With out shorted to com through 0.1 ohm (short bench), the output stages drew 131.7 mA
+       at tt and 151.7 mA at ff_hot, against 31 mA for which the output metal was sized
+       (drawn core extracted).
+     - The core had no output current limit; the driver's limit in ota_rr caps drv only
+       when it has settled, while A can still fall to vss.
+     - An output current limit in ab_core, and the output metal sized for its 80 mA
+       (doc/current_limit.rst, doc/layout.rst).
+   * - 39
+     - A limit built as a loop (a 1:600 copy of each output device, a 1:5 mirror against
+       20 uA, a clamp on A or B with 0.2 pF splitting its poles) held 50 mA at tt, but the
+       short bench's peak was 128.6 mA; clamps of twice and four times the width gave 126.7
+       and 122.9 mA (scratch runs at tt, ab_core's schematic).
+     - When the short closes, out and com jump by 0.4 V, Cc passes the jump to o1, and drv
+       rises to 2.1 V within a nanosecond: M1 pulls A down with milliamps before the loop
+       answers, for a spike of a few nanoseconds.
+     - A follower clamp instead: an NMOS follower holds A no lower than the gate of a copy
+       of Mp at a set current, and a PMOS follower holds B no higher than the gate of a
+       copy of Mn.
+   * - 40
+     - The first follower clamp (W = 20 um, level shift at 5 uA with nothing else on its
+       node) still let the peak reach 112.4 mA at tt and 128.3 mA at ff_hot, with 52 and
+       67 mA held (scratch runs, schematic).
+     - The follower's gate node followed A down through the follower's gate capacitance,
+       and 20 um could not outrun M1's milliamps.
+     - Follower W = 100 um and 1 pF on its gate (2, 1 and 0.5 pF gave 69.7, 70.9 and
+       73.2 mA at ff_hot); the copy's current lowered from 24.5 to 20 uA. Extracted: 47.0
+       to 69.6 mA over the four corners.
+   * - 41
+     - The redrawn core failed DRC: wide met1 spacing (m1.3ab) at gate pads, off-grid
+       implant vertices, and P-diffusion more than 15 um from an n-tap (LU.3) in Mp's
+       taller fingers; 8.5 um bands for 80 mA did not fit over Mn's 14 um fingers.
+     - Every gate pad reached the row's last gate band, so pads over long devices were
+       over 3 um in both directions; gdstk's offsets left vertices off the grid around the
+       0.42 um copies; Mp's 24 um fingers put their middles 15 um from the ring.
+     - Pads reach only their own band and long devices' nets come first; offset shapes are
+       snapped to the grid; Mp has 58 fingers of 20.7 um; Mn has 110 fingers of 3.8 um with
+       its bands past them, so that each of its 55 drain strips carries 1.45 mA.

@@ -26,7 +26,7 @@ searches.
 |---|---|---|
 | bias_gm | circuits/bias_gm.spice | constant-gm beta multiplier on res_high_po with start-up, three 10 uA sinks |
 | ota_rr | circuits/ota_rr.spice | NMOS and PMOS input pairs, folded cascode, driver with a gain of 17 in the audio band and five above 500 kHz, Cc and Rz |
-| ab_core | circuits/ab_core.spice, layout/ab_core.py | M1 to M8 adaptive-load buffer (a = 0.25), Mp and Mn, MOS only, drawn |
+| ab_core | circuits/ab_core.spice, layout/ab_core.py | M1 to M8 adaptive-load buffer (a = 0.25), Mp and Mn, the output current limit (followers on A and B), MOS only, drawn |
 | zobel | circuits/zobel.spice | 8 ohm and 200 pF from each op-amp's output to vsso |
 | lpf_rc | circuits/lpf_rc.spice | R1 C1 pole and multiple-feedback biquad, 1350 pF of MIM |
 | vmid | circuits/vmid.spice | two PMOS diodes in their own wells and an RC filter |
@@ -112,7 +112,8 @@ The noise figure is an estimate from `.noise` with the comparator switches open,
 ngspice has no periodic noise analysis. The design review and its covering runs are in
 doc/design_review.rst, the failures met during design are in doc/failures.rst, and the
 design benches without rows (trim range, level shifter, comparator, vmid, logic in d_cosim)
-are in doc/benches.rst. The compensation is in doc/compensation.rst, the noise split in
+are in doc/benches.rst. The compensation is in doc/compensation.rst, the output current
+limit in doc/current_limit.rst, the noise split in
 doc/noise.rst, the drawn core in doc/layout.rst, the Python model in doc/model.rst, the
 calibration logic's benches in doc/logic.rst and its OpenROAD flow in doc/flow.rst. What is
 not met or not built yet is listed in signoff/pending, which CI prints.
