@@ -51,8 +51,10 @@ let short_peak_ma = max(iddo_peak_ma, isso_peak_ma)
 let tone_peak_ma = vddo_before / 0.1 * 1e3
 let hold_first_ma = vddo_first / 0.1 * 1e3
 let hold_second_ma = vddo_second / 0.1 * 1e3
+let short_hold_ma = min(hold_first_ma, hold_second_ma)
 echo "hold_first_ma = $&hold_first_ma"
 echo "hold_second_ma = $&hold_second_ma"
+echo "short_hold_ma = $&short_hold_ma"
 echo "iddo_peak_ma = $&iddo_peak_ma"
 echo "isso_peak_ma = $&isso_peak_ma"
 echo "tone_peak_ma = $&tone_peak_ma"

@@ -497,12 +497,14 @@ Output current limit
 --------------------
 
 Each output stage limits its own current. With out shorted to com through 0.1 ohm during a
-0.7 Vrms tone, the largest current from vddo or into vsso was 47.1 mA at ss_cold, 54.5 mA at
-ss_hot, 57.7 mA at tt and 69.7 mA at ff_hot (short bench, ab_core extracted, rest
-schematic; rows short_limit, at most 80 mA, and short_drive, at least 40 mA). The limit
-holds the gates of Mp and Mn at those of small copies carrying a set current, through
-followers that act within a nanosecond; the output metal carries 80 mA steadily at 85 C.
-The limit draws 65 uA a stage from vdd. doc/current_limit.rst has the circuit.
+0.7 Vrms tone, the limit held 42.5 mA at ss_cold and 60.7 mA at ff_hot, and the largest
+current from vddo or into vsso, a spike of a few nanoseconds as the short closes included,
+was 54.4 mA and 76.4 mA (short bench, ab_core extracted, rest schematic; rows short_drive,
+at least 40 mA held, and short_limit, at most 80 mA peak; every corner is in the rows
+above). The limit holds the gates of Mp and Mn at those of small copies that see the
+output's own drain voltage, through followers that act within a nanosecond. The output
+metal carries 80 mA steadily at 85 C. The limit draws 80 uA a stage from vdd.
+doc/current_limit.rst has the circuit.
 
 Curves
 ------

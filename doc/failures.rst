@@ -317,3 +317,31 @@ schematic, or from scratch decks made from its run folder, as stated.
      - Pads reach only their own band and long devices' nets come first; offset shapes are
        snapped to the grid; Mp has 58 fingers of 20.7 um; Mn has 110 fingers of 3.8 um with
        its bands past them, so that each of its 55 drain strips carries 1.45 mA.
+   * - 42
+     - With the limit's copies diode-connected, THD at 0.7 Vrms, ss_hot and 3.0 V was
+       -47.0 dB against -83.6 dB before the limit (thd bench, drawn core extracted).
+     - At the tone's peak Mp and Mn run in triode with 0.5 V across them and need more gate
+       drive than a copy in saturation shows, so the followers cut the peaks.
+     - Each copy's drain is cascoded to out through a follower of out, so the copy sees its
+       output device's drain voltage: -83.6 dB again in the same run.
+   * - 43
+     - With 17.5 uA in the source-side copy the short bench's peak was 48.7 mA at ss_cold,
+       but the current held over the short was only 34.3 mA (drawn core extracted).
+     - The peak counted the few-nanosecond spike as the short closes; the limit itself sat
+       below the 40 mA that the drive needs, and the copies' bias falls at ss_cold.
+     - short_drive reads the held current. Followers of twice the width (200 and 80 um) and
+       2 pF on their gates, which lower the spike, and 22 uA and 38 uA in the copies.
+   * - 44
+     - After Mn was redrawn in 110 fingers of 3.8 um, the quiescent current at ff_hot over 40
+       mismatch samples reached a mean + 3 sigma of 601.5 uA (channel) and 611.1 uA (common)
+       (make iq-spread, drawn core extracted).
+     - Mn's narrow fingers against M6's 16 um fingers raised the mirror's ratio.
+     - M5 204 um and M6 67.6 um, a ratio 4 % lower: mean 486 to 549 uA over 10 samples at
+       ff_hot.
+   * - 45
+     - The first planted fault in the limit, the follower's gate on rp instead of gp, ran
+       the short bench at ff_hot for over 26 minutes without ending; the run was killed.
+     - With the follower's source a volt lower, A sits near the follower's own turn-on and
+       the solver crawls.
+     - The planted fault is now the copy's sink drawn at twice its width: 143.8 mA at
+       ff_hot in 1 min 41 s.

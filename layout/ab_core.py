@@ -15,24 +15,30 @@ DEVICES = {
     "xm2": ("n", 40.02, 1, 6),
     "xm3": ("p", 32, 2, 8),
     "xm4": ("p", 48, 2, 12),
-    "xm5": ("p", 196, 0.5, 10),
+    "xm5": ("p", 204, 0.5, 10),
     "xm7": ("p", 2, 1, 1),
-    "xm6": ("n", 65, 0.5, 4),
+    "xm6": ("n", 67.6, 0.5, 4),
     "xm8": ("n", 2, 2, 1),
     "xmp": ("p", 1200, 0.5, 58),
     "xmn": ("n", 420, 0.5, 110),
     "xbpr": ("p", 0.42, 0.5, 1),
+    "xbpc": ("p", 2, 0.5, 1),
+    "xbpo": ("n", 2, 1, 1),
+    "xbpq": ("n", 2, 2, 1),
     "xbpg": ("n", 2, 1, 1),
     "xbpi": ("p", 2, 2, 1),
-    "xbps": ("n", 10, 2, 1),
-    "xbpf": ("n", 100, 0.5, 15),
-    "xbpk": ("n", 32, 10, 4),
+    "xbps": ("n", 10.8, 2, 1),
+    "xbpf": ("n", 200, 0.5, 30),
+    "xbpk": ("n", 64, 10, 8),
     "xbnr": ("n", 0.42, 1, 1),
+    "xbnc": ("n", 2, 1, 1),
+    "xbno": ("p", 4, 1, 1),
+    "xbnq": ("p", 2, 2, 1),
     "xbng": ("p", 4, 1, 1),
     "xbns": ("n", 2, 2, 1),
-    "xbni": ("p", 14, 2, 2),
-    "xbnf": ("p", 40, 0.5, 10),
-    "xbnk": ("p", 32, 10, 4),
+    "xbni": ("p", 17.2, 2, 2),
+    "xbnf": ("p", 80, 0.5, 20),
+    "xbnk": ("p", 64, 10, 8),
 }
 
 # CONNECTIONS
@@ -54,13 +60,19 @@ NETS = {
     "xm8": ("b", "vb2", "zb"),
     "xmp": ("out", "a", "vddo"),
     "xmn": ("out", "b", "vsso"),
-    "xbpr": ("rp", "rp", "vdd"),
+    "xbpr": ("rd", "rp", "vdd"),
+    "xbpc": ("rp", "vcp", "rd"),
+    "xbpo": ("vdd", "out", "vcp"),
+    "xbpq": ("vcp", "nb_n", "vss"),
     "xbpg": ("gp", "gp", "rp"),
     "xbpi": ("gp", "ibias", "vdd"),
     "xbps": ("rp", "nb_n", "vss"),
     "xbpf": ("vdd", "gp", "a"),
     "xbpk": ("vss", "gp", "vss"),
-    "xbnr": ("rn", "rn", "vss"),
+    "xbnr": ("rdn", "rn", "vss"),
+    "xbnc": ("rn", "vcn", "rdn"),
+    "xbno": ("vss", "out", "vcn"),
+    "xbnq": ("vcn", "ibias", "vdd"),
     "xbng": ("gn", "gn", "rn"),
     "xbns": ("gn", "nb_n", "vss"),
     "xbni": ("rn", "ibias", "vdd"),
@@ -465,12 +477,14 @@ def build():
     rows = [
         output_row("xmn", "xm6", "n"),
         output_row("xmp", "xm5", "p"),
-        small_row("p", ("xm3", "xm4"), ["xq1", "xq2", "xb1", "xm7", "xbpr", "xbpi", "xbni", "xbng", "xbnf", "xbnk"],
-                  ["ibias", "gn", "vb1", "rp"],
-                  ["vdd", "a", "b", "nb_n", "vb2", "vb1", "ya", "rp", "gp", "rn", "gn", "vss"]),
-        small_row("n", ("xm1", "xm2"), ["xqn", "xq3", "xb2", "xm8", "xbps", "xbpg", "xbpf", "xbpk", "xbnr", "xbns"],
-                  ["in", "gp", "vb2", "nb_n", "rn"],
-                  ["vss", "a", "b", "nb_n", "vb1", "vb2", "zb", "rp", "gp", "vdd", "rn", "gn"]),
+        small_row("p", ("xm3", "xm4"), ["xq1", "xq2", "xb1", "xm7", "xbpr", "xbpc", "xbpi", "xbni", "xbng", "xbnf",
+                                         "xbnk", "xbno", "xbnq"],
+                  ["ibias", "gn", "vb1", "rp", "vcp", "out"],
+                  ["vdd", "a", "b", "nb_n", "vb2", "vb1", "ya", "rp", "rd", "gp", "rn", "gn", "vss", "vcn"]),
+        small_row("n", ("xm1", "xm2"), ["xqn", "xq3", "xb2", "xm8", "xbps", "xbpg", "xbpf", "xbpk", "xbpo", "xbpq",
+                                         "xbnr", "xbnc", "xbns"],
+                  ["in", "gp", "vb2", "nb_n", "rn", "vcn", "out"],
+                  ["vss", "a", "b", "nb_n", "vb1", "vb2", "zb", "rp", "gp", "vdd", "rn", "rdn", "gn", "vcp"]),
     ]
     for row in rows:
         row.wire()
@@ -505,6 +519,12 @@ def build():
                 shapes.rect("met2", x0, low, x1, high)
                 shapes.rect("met3", x0, low, x1, high)
                 shapes.cuts("via2", x0 + 0.1, low + 0.1, x1 - 0.1, high - 0.1, VIA2, VIA2_PITCH)
+                if net in trunk_x and row is placed[0][0]:
+                    # the limit's followers read out: its trunk meets the out band over Mn
+                    xt = trunk_x[net]
+                    shapes.rect("met2", x1, low, xt + TRUNK, high)
+                    shapes.cuts("via2", xt, low + 0.05, xt + TRUNK, high - 0.05, VIA2, VIA2_PITCH)
+                    spans[net] += [low, high]
                 continue
             xt = trunk_x[net]
             shapes.rect("met2", x0, low, xt + TRUNK, high)
