@@ -4,8 +4,8 @@ Output core layout
 We drew the adaptive-load output core ab_core as one short gdstk script that places every
 shape on the sky130 layers itself. The device sizes sit in a table at the top of the script
 and follow the schematic of the core (W, L and fingers for each device), so a new size is a
-table edit and the arrays, bands and rings follow it. All 28 devices are thick-oxide
-g5v0d10v5 transistors under one HVI layer, the two 1 pF capacitors of the current limit too. ``make layout`` writes the GDS to the build folder
+table edit and the arrays, bands and rings follow it. All 34 devices are thick-oxide
+g5v0d10v5 transistors under one HVI layer, the two 2 pF capacitors of the current limit too. ``make layout`` writes the GDS to the build folder
 and ``make layout-picture`` redraws the picture below from it.
 
 .. image:: ab_core_layout.png
@@ -19,15 +19,16 @@ The core is four rows of transistors with a routing channel on their right.
 - Above it, Mp with M5, gate line facing down, so that the two drain bands face each other
   and one met3 plate joins them as out.
 - Then the PMOS row of the gain stage and bias (M3 and M4 as a pair, xq1, xq2, xb1 and M7)
-  with the PMOS devices of the current limit (xbpr, xbpi, xbni, xbng, xbnf, xbnk) in one
-  vdd well with its own n-tap ring.
+  with the PMOS devices of the current limit (xbpr, xbpc, xbpi, xbni, xbng, xbnf, xbnk,
+  xbno, xbnq) in one vdd well with its own n-tap ring.
 - At the top, the NMOS row (M1 and M2 as a pair, xqn, xq3, xb2 and M8) with the limit's
-  NMOS devices (xbps, xbpg, xbpf, xbpk, xbnr, xbns) in a substrate ring.
+  NMOS devices (xbps, xbpg, xbpf, xbpk, xbpo, xbpq, xbnr, xbnc, xbns) in a substrate ring.
 
 Every source, drain and gate reaches a horizontal met2 band over its row, and each band runs
-right to a vertical met3 trunk of its net in the channel. The fifteen trunks are 0.8 um wide
-at a 1.6 um pitch. Only out, vddo and vsso stay on wide met3 bands over the output devices
-and do not enter the channel. The ports are labelled on met3 in the top cell, vdd, vss, in
+right to a vertical met3 trunk of its net in the channel. The twenty trunks are 0.8 um wide
+at a 1.6 um pitch. out, vddo and vsso stay on wide met3 bands over the output devices; only
+out also has a trunk, for the gates of the limit's followers of out, which a met2 extension
+of the out band over Mn joins. The ports are labelled on met3 in the top cell, vdd, vss, in
 and ibias on their trunks and out, vddo and vsso on their bands.
 
 Matching
