@@ -45,7 +45,7 @@ xbpg gp gp rp vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xbpi gp ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into the level shift
 xbps rp nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10.8 l=2 ad=3.13 as=3.13 pd=22.2 ps=22.2 $ 27 uA sink, the copy's 22 uA and the shift's 5 uA
 xbpf vdd gp a vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=30 ad=29 as=30 pd=213 ps=220 $ follower, outruns M1 when a short kicks drv
-xbpk vss gp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=10 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ 2 pF on gp
+xbpk vss gp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=10 nf=4 ad=9.28 as=13.9 pd=65.2 ps=97.7 $ 2 pF on gp
 
 * OUTPUT CURRENT LIMIT, SINK SIDE
 * B is held below rn, the gate of a 1:2000 copy of Mn that carries 38 uA, by the PMOS
@@ -59,6 +59,6 @@ xbng gn gn rn vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xbns gn nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA out of the level shift
 xbni rn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=17.2 l=2 nf=2 ad=2.49 as=4.99 pd=17.8 ps=35.6 $ 43 uA source, the copy's 38 uA and the shift's 5 uA
 xbnf vss gn b vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=20 ad=11.6 as=12.8 pd=86 ps=94.6 $ follower, outruns M4 and the kick
-xbnk vdd gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=64 l=10 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ 2 pF on gn
+xbnk vdd gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=64 l=10 nf=4 ad=9.28 as=13.9 pd=65.2 ps=97.7 $ 2 pF on gn
 
 .ends ab_core
