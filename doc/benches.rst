@@ -612,6 +612,55 @@ under 3 s, iq 6 to 10 s, ac and noise about 8 s, pm and stab 14 to 19 s for thei
 two loads, cmp 20 s, thd about 40 s, top 85 to 105 s, and 208 s and 105 s for the 1 ms top
 copies at tt and ss_cold. The sampled thd run took 451 s for eleven runs.
 
+Floor of the thd bench
+----------------------
+
+The thd bench integrates with reltol 1e-5 (vntol 1e-7, abstol 1e-12, gear) and a maximum
+step of 0.1 us, and tools/thd.py takes harmonics 2 to 10 over the last four periods of the
+600 us record. Its smallest figures are near -96 dB, at 0.01 Vrms and tt, where the
+harmonics are about 0.2 uV. To see whether such a figure is the circuit's or the
+integration's, we copied the run folder of ``signoff sim signoff/smidgenull.toml thd
+--corner tt --at vdd=3.3 --at arms=0.01`` (commit 288993f, schematic with ab_core
+extracted, no mismatch), set reltol to 1e-6 and the transient's maximum step to 0.01 us in
+the copy's deck, and left everything else as it was, the 0.1 us print step too. We reran
+ngspice as the folder's script does, with the folder's own start-up file, and post-processed
+the new waveform with tools/thd.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - reltol
+     - maximum step (us)
+     - points
+     - THD (dB)
+     - H2 (dB)
+     - H3 (dB)
+     - H5 (dB)
+     - wall time (s)
+   * - thd bench as written
+     - 1e-5
+     - 0.1
+     - 6008
+     - -96.186
+     - -96.33
+     - -111.15
+     - -133.41
+     - 139
+   * - ten times tighter
+     - 1e-6
+     - 0.01
+     - 60005
+     - -96.188
+     - -96.33
+     - -111.15
+     - -133.43
+     - 367
+
+The two agree within 0.002 dB, well inside 1 dB, so at this level and corner the bench's
+figure is the circuit's and its own floor lies lower. Only this one case was run tighter;
+other corners, levels and supplies were not.
+
 Run times
 ---------
 
