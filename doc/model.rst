@@ -229,6 +229,26 @@ The PWM THD+N is set by the channel's noise, since uniform sampling at 384 kHz l
 harmonics near -100 dB. The attenuation at 384 kHz matches the ac bench (-62.5 dB at tt and
 -69.5 dB at ss_hot in the Output noise note, section Results at the four corners).
 
+Agreement at 0.1 Vrms
+~~~~~~~~~~~~~~~~~~~~~
+
+The rows thd_0v1_typ and model_thd_0v1_typ run the thd bench and the model at tt, 3.3 V and
+0.1 Vrms, and the goal thd_model_error_0v1_db holds them within 3 dB of each other, as
+thd_model_error_db does at 0.7 Vrms. Both runs are at 288993f, with ab_core extracted and
+the other blocks schematic, no mismatch:
+
+- transistors: ``signoff sim signoff/smidgenull.toml thd --corner tt --at vdd=3.3 --at
+  arms=0.1`` gave -72.54 dB (H2 -94.07 dB, H3 -74.71 dB, H5 -78.56 dB);
+- model: ``signoff sim signoff/smidgenull.toml model --corner tt --at vdd=3.3 --at
+  arms=0.1`` gave -72.82 dB (H2 -96.01 dB, H3 -74.84 dB, H5 -78.82 dB), and -72.67 dB
+  from the first-order estimate.
+
+They are 0.28 dB apart, so the goal is met and the model was not changed. In the same model
+run the stage's transconductance from o1 at quiescence was 426 mS from the sweep's slope
+and 431 mS from the AC run, and the stage's incremental gain at the tone's positive and
+negative peaks was 41 and 29 times its quiescent value. H3 sets THD at this level in both.
+The 0.28 dB is worked from these two runs; no whole signoff run has judged the goal yet.
+
 Limits of the model
 -------------------
 
