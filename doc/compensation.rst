@@ -75,7 +75,7 @@ The driver's gain from o1 to drv now depends on frequency:
 
 A single diode at 1:16 (gain 17 at every frequency) gave the same THD, but the inner loop
 kept 2 to 5 deg with the jack open at ff_hot and out rang at 60 to 110 MHz after a kick.
-Each change is in doc/failures.rst.
+Each change is in Design failures.
 
 drv's gain from o1, from AC runs of scratch copies of the pm bench's run folder (32 ohm and
 200 pF, no mismatch, drawn core extracted):

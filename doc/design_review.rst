@@ -116,16 +116,22 @@ the schematic with the drawn ab_core extracted, unless stated.
        sinks) and the filter resistors.
      - high
      - Mirror sinks four times larger with bypassed degeneration, filter impedance divided
-       by 2.25 (1350 pF of MIM). The split is in doc/noise.rst.
+       by 2.25 (1350 pF of MIM). The split is in Output noise.
      - noise row at every corner; 17.5 uV at ss_hot.
    * - DR12
      - With a diode-loaded 1:1 driver the crossover moved from 4.8 MHz into 32 ohm to
        12 MHz with the jack open, 18 deg of margin at tt and 5.6 deg at ff_hot.
      - high
      - Driver with a voltage gain of three (1:3 diode and a sink), Cc 3.0 pF, a Zobel leaf
-       at each output. doc/compensation.rst.
-     - pm_open_channel, pm_open_common, pm_300_channel and pm_300_common at every corner;
-       64.7 deg worst (channel, open, ff_hot) then, 63.2 deg in the CI run of 615ef52.
+       at each output (Op-amp compensation, Design). The driver's gain is now 17 in the
+       audio band and about five above 500 kHz (Op-amp compensation, Audio-band gain of
+       the driver).
+     - pm_open_channel, pm_open_common, pm_300_channel and pm_300_common at every corner.
+       The lowest with 200 pF is the channel with the jack open at ff_hot (Op-amp
+       compensation, Crossover and phase margin): 63.15 deg, crossover 12.1 MHz, in
+       ``signoff sim signoff/smidgenull.toml pm --corner ff_hot --at rload=1e9`` at
+       288993f (schematic with ab_core extracted), and 54.92 deg with 300 pF alone in the
+       same run.
    * - DR13
      - The loop-gain budget could not be met, and THD at 0.5 Vrms, 2.7 V, ss_cold had
        0.3 dB of margin.
@@ -169,7 +175,7 @@ the schematic with the drawn ab_core extracted, unless stated.
 Review of the compensation change
 ---------------------------------
 
-A reader with no part in the change read the specification and doc/compensation.rst,
+A reader with no part in the change read the specification and the note Op-amp compensation,
 opened the circuits and benches it names, and worked the cases below with
 ``signoff sim signoff/smidgenull.toml BENCH`` runs (drawn core extracted, other blocks
 schematic).
@@ -225,8 +231,10 @@ Third round: beyond the specification
 The plan's third revision adds linearity at every listening level, an output current
 limit, and quiet transitions (standby, a soft start of com, a parked channel that
 calibrates through a replica stage, mute and under-voltage lockout). Its review found the
-cases below. Only the linearity at every level is built so far (next section). The parts
-that these findings cover are later work of this revision and are not built yet.
+cases below. Only the linearity at every level is built so far (next section). None of
+DR18 to DR22 is built: each belongs to the modes (standby, park, aux_loop, uvlo), which the
+next work builds. None is part of the output current limit or of the work on the
+calibration residual, though DR20 budgets the pop from that residual.
 
 .. list-table::
    :header-rows: 1
@@ -241,27 +249,30 @@ that these findings cover are later work of this revision and are not built yet.
      - The parked loop had no phase margin with out held at com by the headphone.
      - high
      - Rz moves to outc while parked; a capacitor across the divider's upper leg.
-     - pm_parked row and the top bench's strobe error; not built yet (aux_loop).
+     - pm_parked row and the top bench's strobe_error row. Not built yet; the next work
+       builds them with the park and aux_loop modes.
    * - DR19
      - With both output stages on one drv, out would sit at half the replica's offset.
      - medium
      - One edge of run, no overlap.
-     - pop_unpark and pop_mute rows; not built yet.
+     - pop_unpark and pop_mute rows. Not built yet; the next work builds them with the
+       park mode.
    * - DR20
      - The unpark budget did not close, and point resampling misreads short glitches.
      - medium
      - Pop budgeted as 0.97 times the residual plus the glitch, measured on 1 us bins.
-     - Tests of the A-weighted peak and the pop rows; not built yet.
+     - Tests of the A-weighted peak on 1 us bins, and the pop_unpark and pop_mute rows. Not built yet; the next work builds them with the park mode.
    * - DR21
      - Standby current was 2.5 to 12 times the limit.
      - medium
      - com_run cuts vmid's stack, bias_en cuts the start-up pull-up.
-     - standby row; not built yet.
+     - standby row. Not built yet; the next work builds it with the standby mode.
    * - DR22
      - A late vdd calibrated a dead channel.
      - medium
      - uvlo parks the channel and resets the logic.
-     - uvlo rows and the late-vdd top run; not built yet.
+     - uvlo rows and a top run with vdd late. Not built yet; the next work builds them
+       with the uvlo mode.
 
 Review of the driver change
 ---------------------------
