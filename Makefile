@@ -53,27 +53,37 @@ top: rtl
 	$(PYTHON) tools/plot_top.py build/signoff/smidgenull.sim.top/spec/top/tt/top_wave.txt doc/top_tt.png
 
 # DATASHEET CURVES
-# Each signoff sim empties its own folder, so each is copied before the next. Levels
-# past the rows' own miss them, so a sim's verdict is ignored here; the plot script
-# stops on any run that printed no figure.
-LEVELS = 0.01,0.03,0.1,0.2,0.3,0.5,0.7,0.9
-SIM_COPY = build/signoff/smidgenull.sim
+# Each signoff sim writes its own folder under build/datasheet. THD runs at every corner at
+# the corner's own supply. Levels past the rows' own miss them, so a sim's verdict is
+# ignored here; the plot script stops on any run that printed no figure.
+LEVELS = 0.01,0.03,0.1,0.2,0.3,0.5,0.7
+DATASHEET = build/datasheet
 SIM_FLAGS ?=
 
 .PHONY: datasheet-runs datasheet-plots
 datasheet-runs:
-	rm -rf build/datasheet && mkdir -p build/datasheet
-	-signoff sim $(CONFIG) thd --corner tt --at vdd=3.3 --at arms=$(LEVELS) $(SIM_FLAGS)
-	cp -r $(SIM_COPY).thd/spec build/datasheet/thd_tt
-	-signoff sim $(CONFIG) thd --corner ss_hot --at vdd=3.0 --at arms=$(LEVELS) $(SIM_FLAGS)
-	cp -r $(SIM_COPY).thd/spec build/datasheet/thd_ss_hot
-	-signoff sim $(CONFIG) ac $(SIM_FLAGS)
-	cp -r $(SIM_COPY).ac/spec build/datasheet/ac
-	-signoff sim $(CONFIG) noise $(SIM_FLAGS)
-	cp -r $(SIM_COPY).noise/spec build/datasheet/noise
+	rm -rf $(DATASHEET) && mkdir -p $(DATASHEET)
+	-signoff sim $(CONFIG) thd --corner tt --at vdd=3.3 --at arms=$(LEVELS) --out $(DATASHEET)/thd_tt $(SIM_FLAGS)
+	-signoff sim $(CONFIG) thd --corner ss_cold --at vdd=2.7 --at arms=$(LEVELS) --out $(DATASHEET)/thd_ss_cold $(SIM_FLAGS)
+	-signoff sim $(CONFIG) thd --corner ff_hot --at vdd=3.6 --at arms=$(LEVELS) --out $(DATASHEET)/thd_ff_hot $(SIM_FLAGS)
+	-signoff sim $(CONFIG) thd --corner ss_hot --at vdd=2.7 --at arms=$(LEVELS) --out $(DATASHEET)/thd_ss_hot $(SIM_FLAGS)
+	-signoff sim $(CONFIG) ac --out $(DATASHEET)/ac $(SIM_FLAGS)
+	-signoff sim $(CONFIG) noise --out $(DATASHEET)/noise $(SIM_FLAGS)
 
 datasheet-plots:
 	$(PYTHON) tools/plot_datasheet.py doc
+
+# OUTPUT STAGE TRANSCONDUCTANCE
+# ab_core's output current against drv with out held at vdd/2, on its schematic, at tt
+# (3.3 and 2.7 V) and ss_cold (2.7 V). Each run takes about 5 minutes on one thread.
+GM = build/gm
+
+.PHONY: gm
+gm:
+	rm -rf $(GM) && mkdir -p $(GM)
+	signoff sim $(CONFIG) gm_sweep --corner tt,ss_cold --schematic --out $(GM)/schematic $(SIM_FLAGS)
+	signoff sim $(CONFIG) gm_sweep --corner tt --at vdd=2.7 --schematic --out $(GM)/schematic_2v7 $(SIM_FLAGS)
+	$(PYTHON) tools/plot_gm.py $(GM) doc/gm_sweep.png
 
 # TESTS
 .PHONY: build test signoff pytest

@@ -1,8 +1,9 @@
 """The datasheet's curves, drawn from the runs that `make datasheet-runs` leaves.
 
 Usage: python3 tools/plot_datasheet.py doc/
-Reads the copies of `signoff sim` run folders that make datasheet-runs leaves in
-build/datasheet/ (thd_tt, thd_ss_hot, ac, noise); a missing run stops it.
+Reads the `signoff sim` output folders that make datasheet-runs leaves in build/datasheet/
+(thd_CORNER for the four corners, ac, noise); a missing run stops it. Each title names the
+netlist that the runs simulated, read from their cells files as the results table does.
 """
 import re
 import sys
@@ -16,7 +17,8 @@ import numpy as np
 
 RUNS = Path("build/datasheet")
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
-LEVELS = 8  # the Makefile's LEVELS
+SUPPLIES = {"tt": "3.3", "ss_cold": "2.7", "ff_hot": "3.6", "ss_hot": "2.7"}  # each corner's own
+LEVELS = 7  # the Makefile's LEVELS
 
 
 def need(path):
@@ -25,10 +27,22 @@ def need(path):
     return path
 
 
+def netlist(folders):
+    """What the runs simulated, from their cells files; every run must agree."""
+    kinds = set()
+    for folder in folders:
+        text = need(folder / "cells.spice").read_text()
+        kinds.add("schematic with ab_core extracted" if "extracted by Magic" in text else "schematic")
+    if len(kinds) != 1:
+        raise SystemExit(f"plot_datasheet: the runs simulated {sorted(kinds)}, not one netlist")
+    return kinds.pop()
+
+
 def thd_against_level(corner, vdd):
-    """(arms, thd_db) of every thd run at a corner and supply, sorted by level."""
-    points = []
-    for post in (RUNS / f"thd_{corner}/thd").glob(f"{corner}_arms_*_vdd_{vdd}/post.log"):
+    """(arms, thd_db) of every thd run at a corner and supply, sorted by level, and the run folders."""
+    points, folders = [], []
+    for post in (RUNS / f"thd_{corner}/spec/thd").glob(f"{corner}_arms_*_vdd_{vdd}/post.log"):
+        folders.append(post.parent)
         arms = float(re.search(r"_arms_([0-9.]+)_", post.parent.name).group(1))
         thd = re.search(r"^thd_db = (\S+)", post.read_text(), re.M)
         if thd is None:
@@ -36,18 +50,23 @@ def thd_against_level(corner, vdd):
         points.append((arms, float(thd.group(1))))
     if len(points) != LEVELS:
         raise SystemExit(f"plot_datasheet: {len(points)} thd runs at {corner} and {vdd} V, not {LEVELS}")
-    return np.array(sorted(points))
+    return np.array(sorted(points)), folders
 
 
 def plot_thd(folder):
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    for corner, vdd in (("tt", "3.3"), ("ss_hot", "3.0")):
-        points = thd_against_level(corner, vdd)
-        axes.semilogx(points[:, 0], points[:, 1], "o-", markersize=3, label=f"{corner}, {vdd} V")
-    axes.axhline(-60, color="red", linewidth=0.8, label="limit, 0.01 to 0.7 Vrms")
+    folders = []
+    for corner in CORNERS:
+        vdd = SUPPLIES[corner]
+        points, runs = thd_against_level(corner, vdd)
+        folders += runs
+        print(f"thd {corner} {vdd} V: " + ", ".join(f"{a:g} Vrms {d:.1f} dB" for a, d in points))
+        axes.semilogx(points[:, 0], points[:, 1], "o-", markersize=3, linewidth=0.9, label=f"{corner}, {vdd} V")
+    axes.axhline(-60, color="red", linewidth=0.8, label="-60 dB (thd_low, thd_0v5, thd_0v7)")
+    axes.set_ylim(top=-40)
     axes.set_xlabel("output level (Vrms), 10 kHz, 32 ohm and 200 pF")
     axes.set_ylabel("THD (dB)")
-    axes.set_title("THD against level (schematic, ab_core extracted)", fontsize=9)
+    axes.set_title(f"THD against level ({netlist(folders)})", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -56,8 +75,9 @@ def plot_thd(folder):
 
 def plot_response(folder):
     figure, (whole, band) = plt.subplots(1, 2, figsize=(7, 3.2))
-    for corner in CORNERS:
-        data = np.loadtxt(need(RUNS / f"ac/ac/{corner}/ac_response.txt"))
+    folders = [RUNS / f"ac/spec/ac/{corner}" for corner in CORNERS]
+    for corner, run in zip(CORNERS, folders):
+        data = np.loadtxt(need(run / "ac_response.txt"))
         frequency, gain = data[:, 0], data[:, 1]
         whole.semilogx(frequency, gain, linewidth=0.9, label=corner)
         inside = frequency <= 30e3
@@ -74,19 +94,20 @@ def plot_response(folder):
     for axes in (whole, band):
         axes.grid(True, which="both", linewidth=0.3)
     band.legend(fontsize=7)
-    figure.suptitle("Frequency response (schematic, ab_core extracted)", fontsize=9)
+    figure.suptitle(f"Frequency response ({netlist(folders)})", fontsize=9)
     figure.tight_layout()
     figure.savefig(folder / "datasheet_response.png", dpi=110)
 
 
 def plot_noise(folder):
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    for corner in ("tt", "ss_hot"):
-        data = np.loadtxt(need(RUNS / f"noise/noise/{corner}/noise_density.txt"))
+    folders = [RUNS / f"noise/spec/noise/{corner}" for corner in ("tt", "ss_hot")]
+    for corner, run in zip(("tt", "ss_hot"), folders):
+        data = np.loadtxt(need(run / "noise_density.txt"))
         axes.loglog(data[:, 0], data[:, 1] * 1e9, linewidth=0.9, label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("out - com (nV/rtHz)")
-    axes.set_title("Output noise density from .noise (schematic, ab_core extracted)", fontsize=9)
+    axes.set_title(f"Output noise density from .noise ({netlist(folders)})", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -7,7 +8,16 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
+def netlist(wave):
+    """What the run simulated, from the cells file beside its waveform, as the results table reads it."""
+    cells = Path(wave).parent / "cells.spice"
+    if not cells.exists():
+        raise SystemExit(f"plot_top: {cells} is missing")
+    return "schematic with ab_core extracted" if "extracted by Magic" in cells.read_text() else "schematic"
+
+
 def main(wave, picture):
+    kind = netlist(wave)
     data = np.loadtxt(wave)
     time = data[:, 0] * 1e3
     difference = data[:, 1]
@@ -24,7 +34,7 @@ def main(wave, picture):
     calibration.set_xlim(0.2, 2.3)
     calibration.set_ylim(-40, 40)
     calibration.set_ylabel("OUT - COM (mV)")
-    calibration.set_title("Calibration at tt (grey: strobes, red: done), schematic")
+    calibration.set_title(f"Calibration at tt (grey: strobes, red: done), {kind}")
 
     window = time >= 2.25
     tone.plot(time[window], difference[window], linewidth=0.8)
