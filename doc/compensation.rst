@@ -13,8 +13,8 @@ Design
 ------
 
 With Miller compensation the loop's unity-gain frequency is gm1/Cc times
-x/(1 + x), where x = Gm2 |Z_load| is the second stage's gain into the load. The first
-circuit's second stage was a 1:1 current copy of the driver and gave x of about 0.6 into
+x/(1 + x), where x, Gm2 times the magnitude of Z_load, is the second stage's gain into the
+load. The first circuit's second stage was a 1:1 current copy of the driver and gave x of about 0.6 into
 32 ohm, so the crossover moved from 4.8 MHz into 32 ohm to 12 MHz with the jack open, past
 the output pole. We raised Gm2 instead of moving Cc:
 
@@ -336,6 +336,141 @@ the review of the change expected drv's pole and zero to cost most (LV3). With
 the higher gain the loop gain at 30 kHz into 32 ohm is 28.8 dB at ss_cold and 29.1 dB at
 ss_hot (26.7 and 27.0 dB before), so it now meets the 28 dB of the plan's budget. We kept
 Cc at 3.0 pF, which holds the 300 pF case above 50 deg at ff_hot.
+
+Transconductance against output current
+---------------------------------------
+
+The loop gain above is a small-signal figure at quiescence. Within a tone the output
+current moves, and with it the second stage's transconductance. The gm_sweep bench holds
+out at vdd/2 (where the loop holds it at com) with a DC source, drives ab_core's drv from a
+source in place of the driver, takes ab_core's bias from bias_gm through a copy of the
+driver's diode xbd, and sweeps drv in 0.1 mV steps from -45 to +45 mA of output current.
+dIout/ddrv is the slope of that curve. The runs are ``make gm``, that is ``signoff sim
+signoff/smidgenull.toml gm_sweep --corner tt,ss_cold --schematic`` and ``signoff sim
+signoff/smidgenull.toml gm_sweep --corner tt --at vdd=2.7 --schematic`` at 52afe59, on
+ab_core's schematic, no mismatch. Iout is the current that the stage delivers into out.
+
+.. image:: gm_sweep.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Iout (mA)
+     - tt, 3.3 V (mS)
+     - tt, 2.7 V (mS)
+     - ss_cold, 2.7 V (mS)
+   * - -40
+     - 3758
+     - 3101
+     - 3386
+   * - -20
+     - 2547
+     - 2443
+     - 2500
+   * - -10
+     - 1415
+     - 1449
+     - 1552
+   * - -5
+     - 659
+     - 709
+     - 804
+   * - -2
+     - 157
+     - 185
+     - 207
+   * - -1
+     - 25.4
+     - 34.4
+     - 39.5
+   * - 0
+     - 24.3
+     - 21.6
+     - 21.3
+   * - 1
+     - 109
+     - 154
+     - 219
+   * - 2
+     - 425
+     - 497
+     - 747
+   * - 5
+     - 1254
+     - 1353
+     - 2024
+   * - 10
+     - 2295
+     - 2311
+     - 3228
+   * - 20
+     - 3767
+     - 3436
+     - 4319
+   * - 40
+     - 5478
+     - 4080
+     - 4612
+   * - least within 2 mA
+     - 16.6 at -0.80 mA
+     - 14.6 at -0.67 mA
+     - 12.4 at -0.50 mA
+   * - drv at 0 mA (V)
+     - 0.9953
+     - 0.9948
+     - 1.0379
+
+The slope is least just on the sinking side of quiescence, and rises about 100 times by
+5 mA either way and about 200 times by 40 mA. The tone's peak current at 0.03 Vrms into
+32 ohm, 1.3 mA, just reaches the rise, which is where THD peaks (Audio-band gain of the
+driver).
+
+Beside the loop gain: with the Miller share x/(1 + x) of Design, x = Gm2 times 32 ohm and
+Gm2 = dIout/ddrv times drv's gain from o1 (17.7 at tt and 17.6 at ss_cold at 10 kHz, from
+the table of Audio-band gain of the driver), the sweep gives the estimates below. They are
+worked by hand from the two runs and were not simulated as such. The loop gain at 30 kHz is
+the pm bench's into 32 ohm and 200 pF at the corner's supply in the CI run of 615ef52 (ab_core
+extracted); the gm_sweep runs above are on ab_core's schematic. drv's gain at 30 kHz lies
+between the 10 kHz and 100 kHz figures (17.7 and 13.8 at tt), so x is a little smaller
+there than these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loop gain at 30 kHz, quiescent (dB)
+     - Gm2 at quiescence (mS)
+     - x at quiescence
+     - x at the least slope
+     - loop gain at the least slope (dB)
+     - x at 5 mA
+   * - tt, 3.3 V
+     - 32.3
+     - 430
+     - 13.8
+     - 9.4
+     - 32.0
+     - 710 (-5 mA: 373)
+   * - ss_cold, 2.7 V
+     - 28.8
+     - 375
+     - 12.0
+     - 7.0
+     - 28.3
+     - 1140 (-5 mA: 453)
+
+The loop gain at the least slope is the quiescent figure plus 20 log of the ratio of the
+two shares x/(1 + x). Over a tone's swing the loop gain at 30 kHz therefore moves by about
+0.3 dB at tt and 0.5 dB at ss_cold below its quiescent figure, and by 0.6 to 0.7 dB above
+it once the current passes a few mA. With the 1:3 driver, x was 2.9 at quiescence (tt,
+2.7 V), a share of 0.74, so by the same estimate the loop gain rose by up to 2.6 dB over
+the swing, against 0.6 to 0.7 dB now. The model's
+stage, swept through the op-amp's follower at tt and 3.3 V, gave 426 mS at quiescence from
+o1 (Signal model, Agreement at 0.1 Vrms, ab_core extracted), against 430 mS here.
+
+Every point of the DC sweep needs ngspice's gmin stepping, so the bench sweeps that stretch
+alone, found by a 5 mV sweep from 0.5 to 1.6 V first, and each run takes about 5 minutes on
+one thread. The extracted core was not swept, and neither were ff_hot and ss_hot.
 
 What the benches can show
 -------------------------

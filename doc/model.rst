@@ -63,8 +63,8 @@ out suppressed by the loop, as r·Zol/(1 + T) at each harmonic. The model prints
 ``thd_first_order_db``. It lies within 0.2 dB of the full solution at every corner, so the
 loop holds the output close to a sine and the first-order method is sound here once the
 stage is described by the drive that it needs for a sine output. Driving the stage alone
-with a sine at o1 and dividing its harmonics by the small-signal |1 + T| gave -48.7 dB at
-tt and 3.3 V, 26 dB too pessimistic, because such a drive never occurs inside the loop.
+with a sine at o1 and dividing its harmonics by the small-signal magnitude of 1 + T gave
+-48.7 dB at tt and 3.3 V, 26 dB too pessimistic, because such a drive never occurs inside the loop.
 
 Noise from 20 Hz to 20 kHz
 --------------------------
