@@ -14,9 +14,9 @@ Design
 
 With Miller compensation the loop's unity-gain frequency is gm1/Cc times
 x/(1 + x), where x, Gm2 times the magnitude of Z_load, is the second stage's gain into the
-load. The first circuit's second stage was a 1:1 current copy of the driver and gave x of about 0.6 into
-32 ohm, so the crossover moved from 4.8 MHz into 32 ohm to 12 MHz with the jack open, past
-the output pole. We raised Gm2 instead of moving Cc:
+load. The first circuit's second stage was a 1:1 current copy of the driver and gave x of
+about 0.6 into 32 ohm, so the crossover moved from 4.8 MHz into 32 ohm to 12 MHz with the
+jack open, past the output pole. We raised Gm2 instead of moving Cc:
 
 - xdd carried a third of M1's current and a sink xds took the rest, so M1 and M2 were
   three times xdd (the 1:3 driver, a voltage gain of 4.4 from o1 to drv). The loop still

@@ -62,7 +62,7 @@ def plot_thd(folder):
         folders += runs
         print(f"thd {corner} {vdd} V: " + ", ".join(f"{a:g} Vrms {d:.1f} dB" for a, d in points))
         axes.semilogx(points[:, 0], points[:, 1], "o-", markersize=3, linewidth=0.9, label=f"{corner}, {vdd} V")
-    axes.axhline(-60, color="red", linewidth=0.8, label="-60 dB (thd_low, thd_0v5, thd_0v7)")
+    axes.axhline(-60, color="black", linestyle="--", linewidth=0.8, label="-60 dB (thd_low, thd_0v5, thd_0v7)")
     axes.set_ylim(top=-40)
     axes.set_xlabel("output level (Vrms), 10 kHz, 32 ohm and 200 pF")
     axes.set_ylabel("THD (dB)")
