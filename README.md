@@ -134,8 +134,8 @@ The tests, which CI runs:
 (signoff/smidgenull.toml, kind models, and signoff/ab_core.toml, the drawn core, kind
 analog) and the pytest tests of the measurement code (tests/). `make sim BENCH=thd
 CORNER=ss_cold` runs one bench at one corner, `make logic` the calibration logic's Icarus benches, `make flow` the OpenROAD flow of
-cal_ctrl into build/flow, and `make datasheet-runs datasheet-plots` redraws the datasheet's
-curves.
+cal_ctrl into build/flow, `make datasheet-runs datasheet-plots` redraws the datasheet's
+curves, and `make gm` sweeps the output stage's transconductance (doc/gm_sweep.png).
 
 ## Tools
 
