@@ -619,12 +619,12 @@ The thd bench integrates with reltol 1e-5 (vntol 1e-7, abstol 1e-12, gear) and a
 step of 0.1 us, and tools/thd.py takes harmonics 2 to 10 over the last four periods of the
 600 us record. Its smallest figures are near -96 dB, at 0.01 Vrms and tt, where the
 harmonics are about 0.2 uV. To see whether such a figure is the circuit's or the
-integration's, we copied the run folder of ``signoff sim signoff/smidgenull.toml thd
---corner tt --at vdd=3.3 --at arms=0.01`` (commit 288993f, schematic with ab_core
-extracted, no mismatch), set reltol to 1e-6 and the transient's maximum step to 0.01 us in
-the copy's deck, and left everything else as it was, the 0.1 us print step too. We reran
-ngspice as the folder's script does, with the folder's own start-up file, and post-processed
-the new waveform with tools/thd.py.
+integration's, the run folder of ``signoff sim signoff/smidgenull.toml thd --corner tt
+--at vdd=3.3 --at arms=0.01`` (commit 288993f, schematic with ab_core extracted, no
+mismatch) was copied, with reltol set to 1e-6 and the transient's maximum step to 0.01 us
+in the copy's deck and everything else left as it was, the 0.1 us print step too. ngspice
+reran the copy as the folder's script runs it, with the folder's own start-up file, and
+tools/thd.py post-processed the new waveform.
 
 .. list-table::
    :header-rows: 1
