@@ -470,7 +470,11 @@ o1 (Signal model, Agreement at 0.1 Vrms, ab_core extracted), against 430 mS here
 
 Every point of the DC sweep needs ngspice's gmin stepping, so the bench sweeps that stretch
 alone, found by a 5 mV sweep from 0.5 to 1.6 V first, and each run takes about 5 minutes on
-one thread. The extracted core was not swept, and neither were ff_hot and ss_hot.
+one thread. The same sweep with ab_core extracted (``signoff sim signoff/smidgenull.toml
+gm_sweep --corner tt,ss_cold`` at 449fb62, 3.3 and 2.7 V) gave the same slopes at tt to
+0.1 mS and at ss_cold within 3 mS at every listed current (12.4 mS least, 21.2 mS at
+quiescence), with drv 1.2 mV higher at ss_cold. ff_hot and ss_hot were not swept, nor was
+the extracted core at tt and 2.7 V.
 
 What the benches can show
 -------------------------
