@@ -509,19 +509,68 @@ doc/current_limit.rst has the circuit.
 Curves
 ------
 
-Drawn by tools/plot_datasheet.py from the runs of ``make datasheet-runs`` (schematic with
-ab_core extracted, no mismatch), and by tools/plot_top.py from ``make top``.
+Drawn by tools/plot_datasheet.py from the runs of ``make datasheet-runs`` at 52afe59 (ab_core
+extracted, rest schematic, as the results table gives it; no mismatch), and by
+tools/plot_top.py from ``make top``. Each title names the netlist that its runs simulated.
 
 .. image:: datasheet_thd.png
 
-THD at 10 kHz into 32 ohm and 200 pF against output level, at tt and 3.3 V and at ss_hot and
-3.0 V. THD peaks where the tone's peak current first carries the output stage through the
-handover from Mp to Mn, near 0.03 Vrms (1.3 mA peak): -75.1 dB at tt and -68.5 dB at
-ss_hot. Above that level the harmonics stay between 20 and 50 uV, so THD falls as the level
-rises, to -85.4 dB at 0.7 Vrms at tt. At 0.01 Vrms the tone stays inside the handover
-(-96.2 and -85.0 dB). The rows thd_low and thd_low_typ hold 0.01 to 0.3 Vrms at 2.7 and
-3.6 V. At ss_hot and 3.0 V the output clips between 0.7 and 0.9 Vrms (-28.2 dB at
-0.9 Vrms).
+THD at 10 kHz into 32 ohm and 200 pF against output level, 0.01 to 0.7 Vrms, at each corner
+at its own supply: tt at 3.3 V, ss_cold at 2.7 V, ff_hot at 3.6 V and ss_hot at 2.7 V. Each
+point is one run of ``signoff sim signoff/smidgenull.toml thd --corner C --at vdd=V --at
+arms=0.01,0.03,0.1,0.2,0.3,0.5,0.7`` from ``make datasheet-runs``, with ab_core extracted and
+the other blocks schematic, as in the results table. At 0.01 Vrms the tone's peak current
+(0.44 mA) stays inside the handover from Mp to Mn and the harmonics are 0.2 to 1.2 uV. THD
+is worst between 0.03 and 0.1 Vrms, where the peak current (1.3 to 4.4 mA) first carries
+the stage through the handover: -66.9 dB at ss_hot and 0.03 Vrms is the worst point, 6.9 dB
+inside the -60 dB of thd_low. From 0.1 Vrms up the harmonics stay between 14 and 49 uV at
+every corner, so THD falls as the level rises, to between -83.1 dB (ss_cold) and -87.9 dB
+(ff_hot) at 0.7 Vrms. No run clipped, 2.7 V at 0.7 Vrms included. Levels above 0.7 Vrms were
+not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level (Vrms)
+     - tt, 3.3 V (dB)
+     - ss_cold, 2.7 V (dB)
+     - ff_hot, 3.6 V (dB)
+     - ss_hot, 2.7 V (dB)
+   * - 0.01
+     - -96.2
+     - -89.6
+     - -95.5
+     - -78.4
+   * - 0.03
+     - -75.1
+     - -67.4
+     - -79.4
+     - -66.9
+   * - 0.1
+     - -72.5
+     - -69.0
+     - -77.2
+     - -70.0
+   * - 0.2
+     - -76.3
+     - -73.4
+     - -80.1
+     - -74.4
+   * - 0.3
+     - -79.0
+     - -76.6
+     - -82.4
+     - -77.3
+   * - 0.5
+     - -83.4
+     - -80.7
+     - -85.7
+     - -80.9
+   * - 0.7
+     - -85.4
+     - -83.1
+     - -87.9
+     - -84.5
 
 .. image:: datasheet_response.png
 
@@ -537,7 +586,10 @@ the figure is an estimate for the idle channel.
 .. image:: top_tt.png
 
 The calibration sequence at tt from the top bench: out - com during the two searches, the
-strobes, done, and the tone that follows (``make top``).
+strobes, done, and the tone that follows. From ``make top`` (``signoff sim
+signoff/smidgenull.toml top --corner tt`` at 288993f, schematic with ab_core extracted,
+the run without mismatch): code 63, offset -0.36 mV after calibration, gain 0.03 dB at
+0.5 Vrms.
 
 Area
 ----
