@@ -604,6 +604,83 @@ at once. The nominal THD was -73.8 dB. Over the samples THD lay between -74.9 an
 (sigma 0.57 dB), H3 between -77.1 and -75.5 dB, and H2 between -109.9 and -102.5 dB. Every
 sample meets the -60 dB row.
 
+Quiescent spread
+~~~~~~~~~~~~~~~~
+
+``make iq-spread SIM_FLAGS="-j 2"`` runs the iq bench with 40 mismatch samples at ss_cold,
+ff_hot and ss_hot (ab_core extracted, rest schematic) and tools/iq_spread.py prints the
+table below from the runs' values; it fails on a missing sample or on a mean +/- 3 sigma
+outside 150 to 600 uA. Run on d554cb4, the core with its current limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stage
+     - mean (uA)
+     - sigma (uA)
+     - mean - 3 sigma
+     - mean + 3 sigma
+     - least
+     - greatest
+   * - ss_cold
+     - channel
+     - 194.7
+     - 12.0
+     - 158.6
+     - 230.8
+     - 173.0
+     - 220.3
+   * - ss_cold
+     - common
+     - 191.3
+     - 13.6
+     - 150.5
+     - 232.1
+     - 162.0
+     - 224.9
+   * - ff_hot
+     - channel
+     - 520.5
+     - 21.4
+     - 456.3
+     - 584.8
+     - 481.9
+     - 580.8
+   * - ff_hot
+     - common
+     - 520.7
+     - 18.4
+     - 465.5
+     - 575.9
+     - 476.7
+     - 551.3
+   * - ss_hot
+     - channel
+     - 253.0
+     - 12.4
+     - 216.0
+     - 290.1
+     - 231.1
+     - 286.5
+   * - ss_hot
+     - common
+     - 253.3
+     - 10.7
+     - 221.2
+     - 285.4
+     - 227.9
+     - 271.2
+
+Every mean +/- 3 sigma lies inside 150 to 600 uA, but with 0.5 uA to spare at ss_cold
+(common output) and 15 uA at ff_hot. The corners alone span 191 to 521 uA, 2.7 to 1, and
+sigma is 4 to 7 % of the mean, so the window leaves room for little more; a smaller sigma
+needs larger M1 to M4. Before M5 and M6 were widened by 4 %, the same target on the core with
+Mn in narrow fingers gave 601.5 and 611.1 uA at ff_hot (doc/failures.rst). The mismatch
+draws follow the device list, so each redraw of the core moves the figures by a few uA: an
+earlier run of the same target, on the core before its limit's followers were doubled, read
+158.7 uA at ss_cold for the common output.
+
 Crossing run times
 ~~~~~~~~~~~~~~~~~~
 
