@@ -529,8 +529,9 @@ every corner, so THD falls as the level rises, to between -83.1 dB (ss_cold) and
 not run. These runs are of the core before its output current limit. Two runs of the core
 with the limit at 0.7 Vrms and 2.7 V (``thd --corner C --at vdd=2.7 --at arms=0.7`` on
 d554cb4) gave -82.6 dB at ss_cold and -79.6 dB at ss_hot, against -83.1 and -84.5 dB in the
-table: at ss_hot the copies' followers begin to conduct at the tone's peaks, where Mp and Mn
-have 0.36 V across them. The rows at 0.5 and 0.7 Vrms are in the results table.
+table. The loss at ss_hot is most likely the limit's followers starting to conduct at the
+tone's peaks, where Mp and Mn have 0.36 V across them; no node was probed to confirm it.
+The rows at 0.5 and 0.7 Vrms are in the results table.
 
 .. list-table::
    :header-rows: 1
