@@ -12,6 +12,8 @@ CORNERS = ("ss_cold", "ff_hot", "ss_hot")
 
 def spread(path, samples):
     values = {row: [] for row in ROWS}
+    if not Path(path).is_file():
+        raise SystemExit(f"{path}: no values; the corner's run is missing")
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             if record["row"] in values:
