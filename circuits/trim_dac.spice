@@ -7,16 +7,11 @@ xnr nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=20 nf=16 ad=4.64 as=5.
 
 * Bit k is 2^k units drawn as one device with 2^k fingers, so each bit takes one
 * mismatch draw of the right size. Code 64 is mid-scale: the spare unit always
-* goes to trima, so trimb - trima = 2 (code - 64) units, plus the pedestal's half unit.
+* goes to trima, so trimb - trima = 2 (code - 64) units.
 
 * SPARE UNIT
 xus ns nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, about 19 nA, 40 um2 for 0.1 mV of DNL
 xss trima vdd ns vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on
-
-* PEDESTAL
-xup1 np1 nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit shape; two in series give half a unit, about 9 nA
-xup2 np nref np1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper half of the stack
-xsp trimb vdd np vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as the spare's switch
 
 * BIT 0
 xu0 n0 nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit

@@ -250,3 +250,63 @@ def test_mismatch_header_keeps_other_options_on_the_seed_line():
 def test_header_without_seed_cannot_give_draws():
     with pytest.raises(sim.BlockRunError):
         sim.mismatch_header((CASES / "header_without_seed.spice").read_text(), 7)
+
+
+# CENTRING THE RESIDUAL
+
+def residuals(levels, cmp_offsets):
+    """Residual of each row of settled levels after calibration, with no noise and no ring."""
+    settle = trim.settling([110e-6, 230e-6], [0.0, 0.0])
+    code, _ = trim.calibrate(levels, cmp_offsets, 0.0, settle, np.random.default_rng(1))
+    return levels[np.arange(len(levels)), code]
+
+
+# Crossings spread evenly over eight whole codes about mid-scale, off the grid of whole and
+# quarter codes so that no strobe reads exactly zero.
+CROSSINGS = 60 + (np.arange(8000) + 1 / 3) / 1000
+
+
+def test_searches_without_comparator_offset_stop_below_the_crossing():
+    # Both searches keep a code only if its level reads at or below zero, so with no
+    # comparator offset the loaded code is one that read at or below zero: the residual
+    # lies in (-1, 0] step, half a step low on average.
+    levels = (np.arange(trim.CODES)[None, :] - CROSSINGS[:, None]) * STEP_MV
+    r = residuals(levels, np.zeros(len(CROSSINGS))) / STEP_MV
+    assert r.max() <= 0 and r.min() > -1
+    assert r.mean() == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_searches_stop_below_the_crossing_whatever_the_dac():
+    # The same holds for a DAC with DNL: the loaded code read at or below zero, and the
+    # residual is never more negative than the local step.
+    rng = np.random.default_rng(3)
+    ramp = np.concatenate([[0.0], np.cumsum(STEP_MV * (1 + 0.6 * rng.uniform(-1, 1, trim.CODES - 1)))])
+    levels = ramp[None, :] - ramp[70] - STEP_MV * (CROSSINGS[:, None] - 70) * 0.97
+    r = residuals(levels, np.zeros(len(CROSSINGS)))
+    codes = np.argmax(levels > 0, axis=1)
+    local = levels[np.arange(len(levels)), codes] - levels[np.arange(len(levels)), codes - 1]
+    assert r.max() <= 0 and np.all(r > -local)
+
+
+@pytest.mark.parametrize("pedestal_steps", [0.25, 0.5, -0.5])
+@pytest.mark.parametrize("cmp_offset", [0.0, 0.3, -0.7])
+def test_constant_pedestal_does_not_centre_the_residual(pedestal_steps, cmp_offset):
+    # A pedestal present at every code and at every strobe is one more channel offset: the
+    # searches see it and stop below the moved crossing. Over crossings spread evenly over
+    # whole codes, the residuals are the same set with and without it.
+    levels = (np.arange(trim.CODES)[None, :] - CROSSINGS[:, None]) * STEP_MV
+    offsets = np.full(len(CROSSINGS), cmp_offset)
+    plain = np.sort(residuals(levels, offsets))
+    moved = np.sort(residuals(levels + pedestal_steps * STEP_MV, offsets))
+    assert moved == pytest.approx(plain, abs=1e-9)
+
+
+def test_mean_of_searches_is_a_quarter_step_low_over_comparator_offsets():
+    # With comparator offsets spread over several steps, odd sums of A and B round up: the
+    # residual lies in (-1, 0.5] step and is a quarter of a step low on average.
+    rng = np.random.default_rng(7)
+    crossings = 64 + rng.uniform(-8, 8, 20000)
+    levels = (np.arange(trim.CODES)[None, :] - crossings[:, None]) * STEP_MV
+    r = residuals(levels, STEP_MV * 4 * rng.standard_normal(20000)) / STEP_MV
+    assert r.max() <= 0.5 and r.min() > -1
+    assert r.mean() == pytest.approx(-0.25, abs=0.01)
