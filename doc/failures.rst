@@ -279,3 +279,36 @@ schematic, or from scratch decks made from its run folder, as stated.
        others. A power-up transient of the same circuit settles at 1.35 V within 100 us.
      - The configurations allow 1000 iterations a gmin step and run the pseudo-transient
        for 500 us, which gives out and com at 1.3500 V, as Newton does where it converges.
+   * - 38
+     - A constant half-unit pedestal into trimb (two unit devices in series, always on)
+       left the residual's bias where it was. ``signoff sim signoff/smidgenull.toml trim
+       --corner tt`` on cf126d7 moved out - com at code 64 from +0.032 to +0.130 mV
+       (0.24 step, upward as reasoned), but the model's trim part at tt on the same
+       commit, run alone with a header written as signoff writes it, gave a mean residual
+       of -0.102 mV, as without the pedestal, and 0.614 mV at worst against 0.565 mV.
+     - The comparator sees the pedestal at every strobe, so it is one more channel offset:
+       both searches stop on the code below the moved crossing, and the residual keeps its
+       range of -1 to +0.5 step. The worst draw moved only because three more devices
+       reshuffle the kit's mismatch draws (op-amp sigma 1.73 to 1.91 mV, comparator sigma
+       0.84 to 1.18 mV in the sixteen draws).
+     - Removed (82b3fee). Only a pedestal that the comparator sees differently from the
+       loaded state can centre the residual: half a step down while swap is high, or a
+       quarter step on after the searches. trim_dac has no input that tells those states
+       apart.
+   * - 39
+     - The trim DAC's bits are out of ratio at the slow and fast corners: the nominal DAC
+       has 0.27 step of DNL at the mid-scale carry at ss_cold, 0.18 at ss_hot and -0.24
+       at ff_hot, against 0.03 at tt. The model's search on the draws of ``signoff sim
+       signoff/smidgenull.toml model --corner ss_cold`` on 82b3fee, with the nominal DAC
+       for every draw and no comparator noise, leaves 0.501 mV at worst against 0.401 mV
+       at tt.
+     - Each bit is one device of 2^k fingers. The kit scales its corner shift of the
+       threshold by (0.045·7/w + 0.955) of the instance's total width and bins on that
+       width, so bit 6 (w = 128) and bit 0 (w = 2) see different shifts: 12.73 and
+       12.02 nA a unit at ss_cold, 21.46 and 22.40 nA at ff_hot.
+     - Not made in this revision. Drawn as 127 single-finger units and a reference of 16
+       single-finger units, the DAC keeps 12.70 to 12.72 nA a unit at ss_cold, 0.036 step
+       of nominal DNL and the same step (0.4125 mV); the model's trim part run alone at
+       ss_cold with that DAC gives 0.462 mV with the nominal DAC and 0.628 mV at worst.
+       The offset rows at every corner and sample need the top bench again before it
+       goes in.

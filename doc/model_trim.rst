@@ -30,6 +30,60 @@ SETTLE_CYCLES = 6 and a 50 kHz clock. A strobe comes 110 us after its trim chang
 are 120 us apart, and the first strobe of search B comes 230 us after code 64 is loaded
 again. INL and DNL are taken in steps against the line through codes 0 and 127.
 
+The DAC has no pedestal: its spare unit only balances the two sides at code 64. Any
+current of the DAC that does not follow the code enters V0 and T as it is, since the block
+runs read the whole DAC and T is taken from code 64.
+
+What the searches leave
+-----------------------
+
+Take a transfer that rises by s a code and crosses zero at the fractional code c, and
+write x = vos/s for the comparator's offset in steps (no noise, no ring).
+
+- Search A keeps a trial bit when v + vos <= 0, so it ends on the last code that reads at
+  or below -vos: A = floor(c - x).
+- Search B keeps it when v - vos < 0, so it ends on the last code below +vos:
+  B = ceil(c + x) - 1, which is floor(c + x) off the whole codes.
+- The residual is r = (L - c)·s with L = (A + B + 1) >> 1.
+
+With no comparator offset both searches end on floor(c), and r lies in (-1, 0] step,
+half a step low on average. This holds for any DAC: the loaded code is one that the
+comparator read at or below zero, so the residual is never positive and can reach minus
+the step at the crossing. With comparator offsets of several steps the fractions
+fA = frac(c - x) and fB = frac(c + x) spread evenly. An even A + B leaves
+r = -(fA + fB)/2, in (-1, 0] step; an odd one rounds up and leaves r = 1/2 - (fA + fB)/2,
+in (-1/2, 1/2]. Over both, r lies in (-1, 1/2] step with a mean of -1/4 step, which is
+the -0.10 to -0.12 mV mean that the model finds at the four corners.
+
+A pedestal present at every code and at every strobe does not change this, whatever its
+sign. The comparator sees it, so it acts as one more channel offset: the crossing moves
+to c - P/s, both searches stop below the moved crossing, and since the op-amp's offset
+spreads c over about four steps (1 sigma), r keeps its range and its mean. Only a level that the
+comparator sees differently from the loaded state can centre the residual.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pedestal, in steps of the trim
+     - comparator offset 0
+     - offsets spread over several steps
+   * - none, or any constant one
+     - (-1, 0], mean -1/2
+     - (-1, 1/2], mean -1/4
+   * - -1/2 while swap is high (search B only)
+     - (-1/2, 1/2], mean 0
+     - (-3/4, 3/4], mean 0
+   * - +1/4 once the searches end (cmp_en low)
+     - (-3/4, 1/4], mean -1/4
+     - (-3/4, 3/4], mean 0
+
+With the pedestal during search B, B = floor(c + 1/2 + x), so with no offset the loaded
+code is c rounded. No fixed shift between the strobes and the loaded state does better
+than ±3/4 step once the offsets spread: the mean of two floors spreads over one step, and
+rounding it to a code adds half a step. The tests of the model check the first row, on
+linear and on uneven transfers, and that a constant pedestal leaves the residuals
+unchanged.
+
 Block runs
 ----------
 
@@ -107,10 +161,15 @@ with its sigma, and draw i uses DAC copy i mod 32 for T.
 Results
 -------
 
-Each row is ``signoff sim signoff/smidgenull.toml model --corner C``, model figures from
-block runs on the schematic with ab_core extracted. THD, noise and the filter parts of the
-bench were stand-ins that returned nothing in these runs, so only this part ran. The
-residual is the largest over the draws, and the yield is the share within 1 mV.
+The design as it stands is that of 82b3fee, whose circuits and model are those of 615ef52.
+Its figures at tt and ss_cold come from ``signoff sim signoff/smidgenull.toml model
+--corner C`` on 82b3fee: model figures from block runs on the schematic with ab_core
+extracted. At ff_hot and ss_hot the slots for the whole model bench ran out, and the
+figures come from the model's trim part run alone on 82b3fee, with the same block runs
+and a header written as signoff writes it for the corner. Run so at tt it gives every
+trim figure of the signoff run to the last digit printed, and its largest residuals
+(0.726 mV at ff_hot, 0.661 mV at ss_hot) are those of CI's whole run of 615ef52. The
+residual is the largest over the 20000 draws, and the yield is the share within 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -121,15 +180,20 @@ residual is the largest over the draws, and the yield is the share within 1 mV.
      - ff_hot
      - ss_hot
    * - residual_mv (stretch, at most 0.5)
-     - 0.583
-     - 0.724
-     - 0.672
-     - 0.675
+     - 0.565
+     - 0.715
+     - 0.726
+     - 0.661
    * - cal_yield (stretch, at least 1)
      - 1
      - 1
      - 1
      - 1
+   * - mean residual (mV)
+     - -0.102
+     - -0.104
+     - -0.116
+     - -0.115
    * - trim step (mV)
      - 0.409
      - 0.413
@@ -138,8 +202,8 @@ residual is the largest over the draws, and the yield is the share within 1 mV.
    * - code 0 / code 127 (mV)
      - -26.17 / +25.83
      - -26.27 / +26.15
-     - -29.81 / +29.58
-     - -29.43 / +29.15
+     - -29.83 / +29.58
+     - -29.44 / +29.15
    * - INL, nominal (steps)
      - 0.11
      - 0.43
@@ -151,15 +215,15 @@ residual is the largest over the draws, and the yield is the share within 1 mV.
      - 0.70
      - 0.71
    * - op-amp offset sigma at OUT (mV)
-     - 2.33
-     - 2.16
-     - 2.34
-     - 2.34
+     - 1.73
+     - 1.66
+     - 1.71
+     - 1.76
    * - comparator offset sigma (mV)
-     - 0.76
-     - 0.73
-     - 0.78
-     - 0.74
+     - 0.84
+     - 0.80
+     - 0.86
+     - 0.81
    * - comparator input noise (uVrms)
      - 80
      - 42
@@ -167,49 +231,106 @@ residual is the largest over the draws, and the yield is the share within 1 mV.
      - 61
    * - largest settling error at a strobe (mV)
      - 0.0004
-     - 0.0034
+     - 0.0031
      - 0.0001
-     - 0.011
+     - 0.0110
 
 The nominal comparator offset is below 1e-12 mV at every corner, since the nominal pair is
 symmetric. The range covers ±25 mV at every corner, stays inside ±36 mV at ff_hot, and the
-step stays inside 0.56 mV. Each run took 36 to 44 s of user CPU, all of it this part.
+step stays inside 0.56 mV. Every draw ends within 1 mV, so the yield row is met at all
+four corners. The 0.5 mV stretch is missed at all four, and the mean residual is a
+quarter of a step low at each, as the searches predict.
 
-Every draw ends within 1 mV, so the yield row is met at all four corners. The 0.5 mV
-stretch is missed at all four. At ss_hot we reran the model's own functions on that run's
-tables with one term at a time removed.
+Terms and centring
+------------------
+
+We reran the model's own search on each run's draws (levels at every code, comparator
+offsets and noise) with one term changed at a time, and with the two pedestals of the
+table in "What the searches leave" put in. Neither pedestal is in the circuit: trim_dac
+has no input that tells search B or the loaded state from the strobes. "Nominal DAC" gives
+every draw the DAC without mismatch. Each cell is the largest residual over the 20000
+draws in mV, with the model's noise samples; the last two rows give the range over five
+other seeds of the comparator noise.
 
 .. list-table::
    :header-rows: 1
 
-   * - ss_hot, model
-     - largest residual (mV)
-     - mean (mV)
-   * - all terms
-     - 0.675
-     - -0.116
-   * - nominal DAC for every draw
-     - 0.578
-     - -0.114
+   * - model, 82b3fee
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+   * - as built
+     - 0.565
+     - 0.715
+     - 0.726
+     - 0.661
+   * - as built, no comparator noise
+     - 0.547
+     - 0.715
+     - 0.596
+     - 0.710
+   * - nominal DAC
+     - 0.564
+     - 0.545
+     - 0.656
+     - 0.593
    * - nominal DAC, no comparator noise
-     - 0.530
-     - -0.116
-   * - no comparator offset
-     - 0.812
-     - -0.201
-   * - no settling error
-     - 0.675
-     - -0.116
+     - 0.401
+     - 0.501
+     - 0.507
+     - 0.528
+   * - -1/2 step while swap is high
+     - 0.502
+     - 0.584
+     - 0.567
+     - 0.633
+   * - +1/4 step once the searches end
+     - 0.500
+     - 0.612
+     - 0.609
+     - 0.546
+   * - -1/2 step while swap is high, nominal DAC
+     - 0.451
+     - 0.442
+     - 0.541
+     - 0.487
+   * - the same with half the comparator noise
+     - 0.354
+     - 0.398
+     - 0.456
+     - 0.411
+   * - as built, five other noise seeds
+     - 0.588 to 0.607
+     - 0.695 to 0.770
+     - 0.638 to 0.738
+     - 0.705 to 0.752
+   * - -1/2 step while swap is high, five other noise seeds
+     - 0.494 to 0.585
+     - 0.563 to 0.685
+     - 0.539 to 0.624
+     - 0.552 to 0.631
 
-With the nominal DAC and no noise the worst case is still 0.53 mV, which is the one step of
-truncation (0.46 mV at ss_hot) that the design review's finding on rounding (DR5) budgets,
-plus the nominal INL. The DAC's mismatch adds 0.1 mV to the worst draw. The comparator's
-offset helps, because it puts A and B on different codes, and their mean then rounds.
-At ss_hot the settling error, 0.011 mV at most, changes neither figure.
+Three terms stand above the one step of rounding, and no change inside trim_dac as it is
+wired reaches 0.5 mV at every corner.
 
-The DAC's DNL at the mid-scale carry has a sigma of 0.30 steps (0.12 mV) at tt over the 32
-copies, against the 0.1 mV that the residual budget of the architecture allows for it.
-The nominal DAC alone shows 0.27 steps of DNL at that carry at ss_cold.
+- The bias. Centring takes 0.03 to 0.16 mV off the worst draw, and needs a pedestal that
+  switches with swap or cmp_en.
+- The DAC's DNL. The worst of the 32 copies sits 0.59 to 0.99 step off at a carry that
+  draws reach. At ss_cold the nominal DAC alone has 0.27 step at the mid-scale carry and
+  0.22 to 0.23 step at codes 31 and 95: the kit scales its corner shift of the threshold
+  with each instance's total width (and bins on it), so a bit drawn as one device of 2^k
+  fingers carries slightly more current a unit than bit 0 at ss and slightly less at ff.
+  The unit current in bit 6 and in bit 0 is 12.73 and 12.02 nA at ss_cold, 14.76 and
+  14.17 nA at ss_hot, and 21.46 and 22.40 nA at ff_hot, where the mid-scale carry is
+  0.24 step short.
+- The comparator's noise. At ff_hot (97 uV) it leaves 0.54 mV even with the pedestal and
+  the nominal DAC; half of it would leave 0.46 mV. With the pedestal, the nominal DAC and
+  half the noise, the worst draw is 0.35 to 0.46 mV over the corners: within 0.5 mV, and
+  within 0.4 mV only at tt and ss_cold.
+
+The worst draw is a tail statistic: over other noise seeds it moves by up to 0.1 mV, so a
+figure within a few tens of uV of the limit is not a margin.
 
 The model's own code is tested in tests/test_model_trim.py (``python3 -m pytest tests``)
 against hand-worked searches, a known staircase and damaged block-run output.
