@@ -279,3 +279,102 @@ schematic, or from scratch decks made from its run folder, as stated.
        others. A power-up transient of the same circuit settles at 1.35 V within 100 us.
      - The configurations allow 1000 iterations a gmin step and run the pseudo-transient
        for 500 us, which gives out and com at 1.3500 V, as Newton does where it converges.
+   * - 38
+     - With out shorted to com through 0.1 ohm (short bench), the output stages drew 131.7 mA
+       at tt and 151.7 mA at ff_hot, against 31 mA for which the output metal was sized
+       (drawn core extracted).
+     - The core had no output current limit; the driver's limit in ota_rr caps drv only
+       when it has settled, while A can still fall to vss.
+     - An output current limit in ab_core, and the output metal sized for its 80 mA
+       (doc/current_limit.rst, doc/layout.rst).
+   * - 39
+     - A limit built as a loop (a 1:600 copy of each output device, a 1:5 mirror against
+       20 uA, a clamp on A or B with 0.2 pF splitting its poles) held 50 mA at tt, but the
+       short bench's peak was 128.6 mA; clamps of twice and four times the width gave 126.7
+       and 122.9 mA (scratch runs at tt, ab_core's schematic).
+     - When the short closes, out and com jump by 0.4 V, Cc passes the jump to o1, and drv
+       rises to 2.1 V within a nanosecond: M1 pulls A down with milliamps before the loop
+       answers, for a spike of a few nanoseconds.
+     - A follower clamp instead: an NMOS follower holds A no lower than the gate of a copy
+       of Mp at a set current, and a PMOS follower holds B no higher than the gate of a
+       copy of Mn.
+   * - 40
+     - The first follower clamp (W = 20 um, level shift at 5 uA with nothing else on its
+       node) still let the peak reach 112.4 mA at tt and 128.3 mA at ff_hot, with 52 and
+       67 mA held (scratch runs, schematic).
+     - The follower's gate node followed A down through the follower's gate capacitance,
+       and 20 um could not outrun M1's milliamps.
+     - Follower W = 100 um and 1 pF on its gate (2, 1 and 0.5 pF gave 69.7, 70.9 and
+       73.2 mA at ff_hot); the copy's current lowered from 24.5 to 20 uA. Extracted: 47.0
+       to 69.6 mA over the four corners.
+   * - 41
+     - The redrawn core failed DRC: wide met1 spacing (m1.3ab) at gate pads, off-grid
+       implant vertices, and P-diffusion more than 15 um from an n-tap (LU.3) in Mp's
+       taller fingers; 8.5 um bands for 80 mA did not fit over Mn's 14 um fingers.
+     - Every gate pad reached the row's last gate band, so pads over long devices were
+       over 3 um in both directions; gdstk's offsets left vertices off the grid around the
+       0.42 um copies; Mp's 24 um fingers put their middles 15 um from the ring.
+     - Pads reach only their own band and long devices' nets come first; offset shapes are
+       snapped to the grid; Mp has 58 fingers of 20.7 um; Mn has 110 fingers of 3.8 um with
+       its bands past them, so that each of its 55 drain strips carries 1.45 mA.
+   * - 42
+     - With the limit's copies diode-connected, THD at 0.7 Vrms, ss_hot and 3.0 V was
+       -47.0 dB against -83.6 dB before the limit (thd bench, drawn core extracted).
+     - At the tone's peak Mp and Mn run in triode with 0.5 V across them and need more gate
+       drive than a copy in saturation shows, so the followers cut the peaks.
+     - Each copy's drain is cascoded to out through a follower of out, so the copy sees its
+       output device's drain voltage: -83.6 dB again in the same run.
+   * - 43
+     - With 17.5 uA in the source-side copy the short bench's peak was 48.7 mA at ss_cold,
+       but the current held over the short was only 34.3 mA (drawn core extracted).
+     - The peak counted the few-nanosecond spike as the short closes; the limit itself sat
+       below the 40 mA that the drive needs, and the copies' bias falls at ss_cold.
+     - short_drive reads the held current. Followers of twice the width (200 and 80 um) and
+       2 pF on their gates, which lower the spike, and 22 uA and 38 uA in the copies.
+   * - 44
+     - After Mn was redrawn in 110 fingers of 3.8 um, the quiescent current at ff_hot over 40
+       mismatch samples reached a mean + 3 sigma of 601.5 uA (channel) and 611.1 uA (common)
+       (make iq-spread, drawn core extracted).
+     - Mn's narrow fingers against M6's 16 um fingers raised the mirror's ratio.
+     - M5 204 um and M6 67.6 um, a ratio 4 % lower: mean 486 to 549 uA over 10 samples at
+       ff_hot.
+   * - 45
+     - The first planted fault in the limit, the follower's gate on rp instead of gp, ran
+       the short bench at ff_hot for over 26 minutes without ending; the run was killed.
+     - With the follower's source a volt lower, A sits near the follower's own turn-on and
+       the solver crawls.
+     - The planted fault is now the copy's sink drawn at twice its width: 143.8 mA at
+       ff_hot in 1 min 41 s.
+   * - 46
+     - A constant half-unit pedestal into trimb (two unit devices in series, always on)
+       left the residual's bias where it was. ``signoff sim signoff/smidgenull.toml trim
+       --corner tt`` on cf126d7 moved out - com at code 64 from +0.032 to +0.130 mV
+       (0.24 step, upward as reasoned), but the model's trim part at tt on the same
+       commit, run alone with a header written as signoff writes it, gave a mean residual
+       of -0.102 mV, as without the pedestal, and 0.614 mV at worst against 0.565 mV.
+     - The comparator sees the pedestal at every strobe, so it is one more channel offset:
+       both searches stop on the code below the moved crossing, and the residual keeps its
+       range of -1 to +0.5 step. The worst draw moved only because three more devices
+       reshuffle the kit's mismatch draws (op-amp sigma 1.73 to 1.91 mV, comparator sigma
+       0.84 to 1.18 mV in the sixteen draws).
+     - Removed (82b3fee). Only a pedestal that the comparator sees differently from the
+       loaded state can centre the residual: half a step down while swap is high, or a
+       quarter step on after the searches. trim_dac has no input that tells those states
+       apart.
+   * - 47
+     - The trim DAC's bits are out of ratio at the slow and fast corners: the nominal DAC
+       has 0.27 step of DNL at the mid-scale carry at ss_cold, 0.18 at ss_hot and -0.24
+       at ff_hot, against 0.03 at tt. The model's search on the draws of ``signoff sim
+       signoff/smidgenull.toml model --corner ss_cold`` on 82b3fee, with the nominal DAC
+       for every draw and no comparator noise, leaves 0.501 mV at worst against 0.401 mV
+       at tt.
+     - Each bit is one device of 2^k fingers. The kit scales its corner shift of the
+       threshold by (0.045·7/w + 0.955) of the instance's total width and bins on that
+       width, so bit 6 (w = 128) and bit 0 (w = 2) see different shifts: 12.73 and
+       12.02 nA a unit at ss_cold, 21.46 and 22.40 nA at ff_hot.
+     - Not made in this revision. Drawn as 127 single-finger units and a reference of 16
+       single-finger units, the DAC keeps 12.70 to 12.72 nA a unit at ss_cold, 0.036 step
+       of nominal DNL and the same step (0.4125 mV); the model's trim part run alone at
+       ss_cold with that DAC gives 0.462 mV with the nominal DAC and 0.628 mV at worst.
+       The offset rows at every corner and sample need the top bench again before it
+       goes in.
