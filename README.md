@@ -136,7 +136,8 @@ The tests, which CI runs:
 analog) and the pytest tests of the measurement code (tests/). `make sim BENCH=thd
 CORNER=ss_cold` runs one bench at one corner, `make logic` the calibration logic's Icarus benches, `make flow` the OpenROAD flow of
 cal_ctrl into build/flow, `make datasheet-runs datasheet-plots` redraws the datasheet's
-curves, and `make gm` sweeps the output stage's transconductance (doc/gm_sweep.png).
+curves, `make gm` sweeps the output stage's transconductance (doc/gm_sweep.png), and
+`make iq-spread` runs the iq bench with 40 mismatch samples at three corners (doc/benches.rst).
 
 ## Tools
 
