@@ -241,6 +241,12 @@ step stays inside 0.56 mV. Every draw ends within 1 mV, so the yield row is met 
 four corners. The 0.5 mV stretch is missed at all four, and the mean residual is a
 quarter of a step low at each, as the searches predict.
 
+The whole circuit with the logic, ``signoff sim signoff/smidgenull.toml top --corner
+ss_hot`` on 82b3fee (schematic with ab_core extracted), leaves -0.234, -0.147, -0.197 and
++0.060 mV at samples 1 to 4 and +0.057 mV without mismatch, with 0.010 mV of settling at
+the strobes; offset_cal and offset_tight are met there. The top bench was not rerun at the
+other corners, whose circuits are those of 615ef52.
+
 Terms and centring
 ------------------
 
