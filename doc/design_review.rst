@@ -336,3 +336,86 @@ xrg and xdh (10 to 25 nV at the output), the settling of a 25 mV trim step to 0.
 (1.8 us before, 2.3 us after), slewing and recovery from clipping, and the 300 ohm and open
 loads, and found them sound. It could not check the transfer of the output buffer, the
 limit loop's own stability or the extracted parasitics.
+
+Review of the switched pedestal (not built)
+-------------------------------------------
+
+A constant pedestal in the trim DAC does not centre the residual, because the comparator
+sees it at every strobe (doc/failures.rst, trim model notes). The change proposed instead
+gives trim_dac one more input, swap: while swap is high (search B only) a switched cell
+pulls out - com down by half a step, and dumps its current while swap is low, so the loaded
+state has no pedestal. A reader with no part in it read the specification and a short note
+of the change, and worked the cases below by hand and with a numpy model of the two
+searches (400000-draw populations, worst of 20000 draws with comparator noise of 0 to
+0.5 step). No transistor was simulated, and the project's model, logic timing and DNL were
+not read. Figures are in steps s of the trim (0.41 to 0.47 mV). Nothing of this change is
+built; each covering run below is to be made with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covering run
+   * - PR1
+     - The sign is right (residual (-3/4, 3/4] step, mean 0, against (-1, 1/2], mean
+       -1/4), but a cell on the wrong trim node gives (-5/4, 1/4], mean -1/2, which still
+       passes the 1 mV row.
+     - high
+     - A bench of the cell's sign and size.
+     - A DC bench on transistors at every corner: out - com moves by -0.4 to -0.6 s when
+       swap toggles at a fixed code, 0 with swap low; a planted fault with the cell on the
+       wrong node, aimed at the model.
+   * - PR2
+     - Half a step needs one whole unit switched from a dump into one node; half a unit
+       gives a quarter step and loses half the gain.
+     - medium
+     - An exact copy of the LSB unit and its switch pair, dumped near the trim node's
+       voltage.
+     - The PR1 bench.
+   * - PR3
+     - Cell mismatch costs little (worst 3/4 + abs(h - 1/2)/2 steps); DNL at the crossing
+       costs 0.06 to 0.11 step.
+     - low
+     - Mirror the cell from the DAC's reference; the model takes the pedestal as a current.
+     - The model's yield run with h from the PR1 bench.
+   * - PR4
+     - swap must now be low in every state but search B; left high it adds -s/2 to the
+       loaded state.
+     - medium
+     - An assertion in the logic's self-checking bench.
+     - logic_bench, the reset test, a planted logic fault (swap not cleared on load).
+   * - PR5
+     - The half step arrives with the jump to B's first trial code and settles long before
+       B's last strobes.
+     - low
+     - swap rises no later than B's first trial and does not toggle inside B.
+     - strobe_error at every corner.
+   * - PR6
+     - Only trim_dac's port list changes if it gets its own level shifter for swap.
+     - low
+     - An eighth level shifter beside the code shifters.
+     - idd and the trim bench.
+   * - PR7
+     - The gain is statistical: the population's worst falls by 1/4 step (0.10 to 0.12 mV),
+       6.3 % of draws get worse. Two searches with an integer load cannot do better than
+       3/4 step, so the 0.4 mV that the unpark budget wants needs lower comparator noise
+       and a finer loaded step.
+     - medium
+     - Take the change for the centred mean; do not count it toward 0.4 mV.
+     - model_residual at every corner.
+   * - PR8
+     - A quarter step added once the searches end ties on the population but stays in the
+       loaded signal path and steps at every enable edge.
+     - low
+     - Prefer the swap-gated cell.
+     - None.
+   * - PR9 to PR11
+     - Range ends clip as before; the +1 of the rounded mean must stay; at zero offset the
+       residual is [-1/2, 1/2) step, not (-1/2, 1/2].
+     - low
+     - Known-answer cases in the model's tests (c = 10.5 gives 10, c = 10.99 gives 11).
+     - tests of the model.
