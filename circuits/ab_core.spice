@@ -44,7 +44,7 @@ xbpq vcp nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xbpg gp gp rp vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift by one NMOS vgs, 5 uA
 xbpi gp ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into the level shift
 xbps rp nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10.8 l=2 ad=3.13 as=3.13 pd=22.2 ps=22.2 $ 27 uA sink, the copy's 22 uA and the shift's 5 uA
-xbpf vdd gp a vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=30 ad=29 as=30 pd=213 ps=220 $ follower, outruns M1 when a short kicks drv
+xbpf vdd gp a vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 nf=22 ad=21 as=22 pd=160 ps=168 $ follower, outruns M1 when a short kicks drv; 200 um made the inner loop ring at tt
 xbpk vss gp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=10 nf=4 ad=9.28 as=13.9 pd=65.2 ps=97.7 $ 2 pF on gp
 
 * OUTPUT CURRENT LIMIT, SINK SIDE
@@ -58,7 +58,7 @@ xbnq vcn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4
 xbng gn gn rn vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift by one PMOS vsg, 5 uA
 xbns gn nb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA out of the level shift
 xbni rn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=17.2 l=2 nf=2 ad=2.49 as=4.99 pd=17.8 ps=35.6 $ 43 uA source, the copy's 38 uA and the shift's 5 uA
-xbnf vss gn b vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=20 ad=11.6 as=12.8 pd=86 ps=94.6 $ follower, outruns M4 and the kick
+xbnf vss gn b vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=16 ad=8.7 as=9.8 pd=64 ps=72 $ follower, outruns M4 and the kick
 xbnk vdd gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=64 l=10 nf=4 ad=9.28 as=13.9 pd=65.2 ps=97.7 $ 2 pF on gn
 
 .ends ab_core

@@ -27,13 +27,13 @@ The limit lives in ab_core and acts on the gates of the output devices directly.
    * - xbpg, xbpi, xbps
      - level shift from rp up by one NMOS vgs to gp (5 uA), and the 27 uA sink at rp
    * - xbpf
-     - NMOS follower (W = 200 um) from vdd with its gate on gp: A cannot fall below rp,
+     - NMOS follower (W = 150 um) from vdd with its gate on gp: A cannot fall below rp,
        so Mp cannot carry more than 2857 times the copy's current
    * - xbpk
      - 2 pF MOS capacitor that holds gp while A moves by volts in a nanosecond
    * - xbnr to xbnk
      - the same for Mn: a 1:2000 copy (W = 0.42 um, L = 1 um) at 38 uA, its cascode and
-       follower of out, a PMOS level shift, and the PMOS follower xbnf (W = 80 um) to vss,
+       follower of out, a PMOS level shift, and the PMOS follower xbnf (W = 60 um) to vss,
        which holds B no higher than rn
 
 The copies sit on vdd and vss, not on vddo and vsso, so the iq rows still read the output
@@ -45,7 +45,7 @@ in a scratch copy of the short bench's run folder).
 Why this form
 -------------
 
-Three forms were tried before this one; each is in doc/failures.rst.
+Four forms were tried before this one; each is in doc/failures.rst.
 
 - A loop (a 1:600 copy into a diode whose 1:5 mirror was compared with 20 uA, and a clamp
   pulling A up with a capacitor splitting its poles) held 50 mA at tt, but the peak was
@@ -61,9 +61,10 @@ Three forms were tried before this one; each is in doc/failures.rst.
   the copy showed, so the follower cut the tone: THD -47.0 dB at ss_hot and 3.0 V against
   -83.6 dB before (thd bench, drawn core extracted). With the copy's drain cascoded to out
   the same run gives -83.6 dB.
-- With 17.5 uA in the copy the limit held only 34.3 mA at ss_cold. The follower was doubled
-  and its gate capacitor too, which lowers the spike, and the copy's current raised to
-  22 uA.
+- With 17.5 uA in the copy the limit held only 34.3 mA at ss_cold. The copy's current was
+  raised to 22 uA and the followers doubled (200 and 80 um) with 2 pF on their gates, which
+  lowers the spike; but followers that large made the inner loop oscillate at 44 MHz at tt
+  with 32 ohm (ring_32 in CI), so they are 150 and 60 um.
 
 Figures
 -------

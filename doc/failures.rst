@@ -378,3 +378,13 @@ schematic, or from scratch decks made from its run folder, as stated.
        ss_cold with that DAC gives 0.462 mV with the nominal DAC and 0.628 mV at worst.
        The offset rows at every corner and sample need the top bench again before it
        goes in.
+   * - 48
+     - With the limit's followers at 200 um (source side) and 80 um (sink side), ring_32
+       failed at tt in CI's run of 1e6c0a8: 69.2 mV peak-to-peak of out - com at 44 MHz
+       before any kick (stab bench, 32 ohm and 200 pF; drawn core extracted), 160 mV on the
+       schematic. The other three corners held.
+     - The followers hang on A and B, inside the inner Miller loop, with their gates held
+       by 2 pF; the larger ones took the last of that loop's margin at tt. Scratch copies of
+       the run folder with the followers removed, or at 100 and 40 um, read 0.041 mV.
+     - Followers of 150 and 60 um: 0.041 mV at tt on the schematic, and a short-bench peak
+       of 80.2 mA at ff_hot on the schematic against 85.1 mA with 100 and 40 um.
