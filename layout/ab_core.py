@@ -15,30 +15,12 @@ DEVICES = {
     "xm2": ("n", 40.02, 1, 6),
     "xm3": ("p", 32, 2, 8),
     "xm4": ("p", 48, 2, 12),
-    "xm5": ("p", 204, 0.5, 10),
+    "xm5": ("p", 196, 0.5, 10),
     "xm7": ("p", 2, 1, 1),
-    "xm6": ("n", 67.6, 0.5, 4),
+    "xm6": ("n", 65, 0.5, 4),
     "xm8": ("n", 2, 2, 1),
-    "xmp": ("p", 1200, 0.5, 58),
-    "xmn": ("n", 420, 0.5, 110),
-    "xbpr": ("p", 0.42, 0.5, 1),
-    "xbpc": ("p", 2, 0.5, 1),
-    "xbpo": ("n", 2, 1, 1),
-    "xbpq": ("n", 2, 2, 1),
-    "xbpg": ("n", 2, 1, 1),
-    "xbpi": ("p", 2, 2, 1),
-    "xbps": ("n", 10.8, 2, 1),
-    "xbpf": ("n", 150, 0.5, 22),
-    "xbpk": ("n", 64, 10, 4),
-    "xbnr": ("n", 0.42, 1, 1),
-    "xbnc": ("n", 2, 1, 1),
-    "xbno": ("p", 4, 1, 1),
-    "xbnq": ("p", 2, 2, 1),
-    "xbng": ("p", 4, 1, 1),
-    "xbns": ("n", 2, 2, 1),
-    "xbni": ("p", 17.2, 2, 2),
-    "xbnf": ("p", 60, 0.5, 16),
-    "xbnk": ("p", 64, 10, 4),
+    "xmp": ("p", 1200, 0.5, 60),
+    "xmn": ("n", 420, 0.5, 30),
 }
 
 # CONNECTIONS
@@ -60,39 +42,17 @@ NETS = {
     "xm8": ("b", "vb2", "zb"),
     "xmp": ("out", "a", "vddo"),
     "xmn": ("out", "b", "vsso"),
-    "xbpr": ("rd", "rp", "vdd"),
-    "xbpc": ("rp", "vcp", "rd"),
-    "xbpo": ("vdd", "out", "vcp"),
-    "xbpq": ("vcp", "nb_n", "vss"),
-    "xbpg": ("gp", "gp", "rp"),
-    "xbpi": ("gp", "ibias", "vdd"),
-    "xbps": ("rp", "nb_n", "vss"),
-    "xbpf": ("vdd", "gp", "a"),
-    "xbpk": ("vss", "gp", "vss"),
-    "xbnr": ("rdn", "rn", "vss"),
-    "xbnc": ("rn", "vcn", "rdn"),
-    "xbno": ("vss", "out", "vcn"),
-    "xbnq": ("vcn", "ibias", "vdd"),
-    "xbng": ("gn", "gn", "rn"),
-    "xbns": ("gn", "nb_n", "vss"),
-    "xbni": ("rn", "ibias", "vdd"),
-    "xbnf": ("vss", "gn", "b"),
-    "xbnk": ("vdd", "gn", "vdd"),
 }
 
 # METAL FOR THE OUTPUT CURRENT
 # The kit's technology LEF (sky130_fd_sc_hd__nom.tlef) allows an average of 2.8 mA/um on
-# met1 and met2 and 6.8 mA/um on met3 at Tj = 90 C, which covers 85 C. A short may last,
-# so out, vddo and vsso are sized for the current limit's 80 mA as if it were steady,
-# in met3 with met2 under it: 80 / (6.8 + 2.8) = 8.3 um, so every output band is 8.5 um.
-# Mp's fingers (20.7 um) are tall enough to carry both bands over them, and each strip
-# carries at most 1.6 mA there (POWER_STRIP). Mn has 110 short fingers (3.8 um), so that
-# each of its 55 drain strips carries 1.45 mA, and its bands lie past the fingers.
-POWER_BAND = 8.5
-PEAK_MA = 80.0
-MET2_MA_PER_UM = 2.8
+# met1 and met2 and 6.8 mA/um on met3 at Tj = 90 C, which covers 85 C. We size out, vddo
+# and vsso for the 31 mA peak as if it were steady: 31 / 6.8 = 4.6 um of met3, so every
+# output band is at least 5 um of met3 with met2 under it.
+POWER_BAND = 5.0
+PEAK_MA = 31.0
 MET3_MA_PER_UM = 6.8
-assert POWER_BAND * (MET2_MA_PER_UM + MET3_MA_PER_UM) >= PEAK_MA
+assert POWER_BAND * MET3_MA_PER_UM >= PEAK_MA
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -112,7 +72,6 @@ VIA_PITCH = 0.32
 VIA2 = 0.2
 VIA2_PITCH = 0.4
 STRIP = 0.45  # met1 over a source or drain
-POWER_STRIP = 0.6  # the same in the output devices, 1.68 mA at 2.8 mA/um
 TAP = 0.29
 DIFF_TO_TAP = 0.4
 WELL_OVER = 0.4  # nwell over p diffusion and n tap
@@ -128,12 +87,6 @@ GRID = 0.005
 
 def snap(value):
     return round(value / GRID) * GRID
-
-
-def snapped(polygons):
-    """Polygons with every vertex on the grid, for shapes that gdstk's offsets made."""
-    return [gdstk.Polygon([(snap(x), snap(y)) for x, y in p.points], layer=p.layer, datatype=p.datatype)
-            for p in polygons]
 
 
 class Shapes:
@@ -225,7 +178,6 @@ class Row:
         self.bands = []  # (net, d0, d1, style)
         self.rings = []
         self.x = 0.0
-        self.power = ()  # nets whose strips carry the output current
 
     def y(self, d):
         return self.s * d
@@ -316,30 +268,27 @@ class Row:
         for x0, x1, width in self.islands:
             d = sorted((self.y(-width), self.y(0)))
             pieces.append(gdstk.rectangle((x0 - 0.125, d[0] - 0.125), (x1 + 0.125, d[1] + 0.125)))
-        closed = snapped(gdstk.offset(gdstk.offset(pieces, 0.25, join="miter"), -0.25, join="miter", layer=number, datatype=kind))
+        closed = gdstk.offset(gdstk.offset(pieces, 0.25, join="miter"), -0.25, join="miter", layer=number, datatype=kind)
         self.shapes.polygons += closed
         if self.kind == "n":
             number, kind = LAYERS["hvntm"]
             pieces = [gdstk.rectangle((x0 - 0.185, min(self.y(-w), 0) - 0.185), (x1 + 0.185, max(self.y(-w), 0) + 0.185))
                       for x0, x1, w in self.islands]
-            self.shapes.polygons += snapped(gdstk.offset(gdstk.offset(pieces, 0.4, join="miter"), -0.4, join="miter",
-                                                         layer=number, datatype=kind))
+            self.shapes.polygons += gdstk.offset(gdstk.offset(pieces, 0.4, join="miter"), -0.4, join="miter",
+                                                 layer=number, datatype=kind)
 
     def wire(self):
-        """Strips down to the farthest band, gate pads up to their gate bands, and their vias."""
+        """Strips down to the farthest band, gate pads up to the last gate band, and their vias."""
         sd = [b for b in self.bands if b[3] != "gate"]
         gate = [b for b in self.bands if b[3] == "gate"]
         far = min([min(b[1], b[2]) for b in sd] + [0])
         for strip in self.strips:
             net, xc, end = strip
             bottom = min(end, far)
-            width = POWER_STRIP if net in self.power else STRIP
-            self.rect("met1", xc - width / 2, bottom, xc + width / 2, 0)
+            self.rect("met1", xc - STRIP / 2, bottom, xc + STRIP / 2, 0)
             strip[2] = bottom
-        # each pad reaches only its own gate band, so that no pad is wide metal
+        top = max([max(b[1], b[2]) for b in gate] + [0.525])
         for net, x0, x1 in self.pads:
-            top = max([max(b[1], b[2]) for b in gate if b[0] == net] + [0.525])
-            assert x1 - x0 <= 3 or top - 0.245 <= 3, f"gate pad of {net} is wide metal"
             self.rect("met1", x0, 0.245, x1, top)
         for net, d0, d1, style in self.bands:
             low, high = sorted((d0, d1))
@@ -377,7 +326,6 @@ def output_row(big, small, kind):
     """The output device in three runs with its mirror device in two runs between them."""
     s = -1 if kind == "p" else 1
     row = Row(kind, s)
-    row.power = ("out", NETS[big][2])
     big_units = fingers(big)[3] // 2
     small_units = fingers(small)[3] // 2
     runs = split(big_units)
@@ -407,15 +355,15 @@ def output_row(big, small, kind):
     left, right = row.islands[0][0], row.islands[-1][1]
     # gate band on the gate side, the drain band next to it, the source band at the far side
     row.band(NETS[big][1], 0.35, 1.15, "gate")
-    drain_band = POWER_BAND
+    # Mp's taller fingers leave room for a wider out band
+    drain_band = POWER_BAND + (2.0 if kind == "p" else 0)
     row.band("out", -0.3, -0.3 - drain_band, "power")
     mid = -0.3 - drain_band - 0.5
     nets = [NETS[small][0], NETS[small][2]] + (["vss"] if kind == "p" else [])
     for k, net in enumerate(nets):
         row.band(net, mid - k * BAND_PITCH, mid - k * BAND_PITCH - BAND)
     source_top = mid - len(nets) * BAND_PITCH
-    # the source band runs to the fingers' far end, or past it where the fingers are short
-    source_end = min(-big_width + 0.3, source_top - POWER_BAND)
+    assert source_top - (-big_width + 0.3) >= POWER_BAND, f"{big}'s fingers are too short for its bands"
     source = NETS[big][2]
     if kind == "p":
         near, far = WELL_OVER, max(big_width, small_width) + 0.6  # island well edges from the gate-side diffusion edge
@@ -431,8 +379,7 @@ def output_row(big, small, kind):
         for w0, w1 in holes:
             row.shapes.rect("nwell", w0, s * near, w1, -s * far)
         # the vddo band reaches over the ring's far side, which it taps
-        assert source_end == -big_width + 0.3, "the vddo band must end over Mp's ring side"
-        row.band(source, source_top, source_end, "power")
+        row.band(source, source_top, -big_width + 0.3, "power")
         ring_far = inner1 - TAP
         row.shapes.cuts("mcon", xa + 0.3, s * (ring_far + 0.06), xb - 0.3, s * (inner1 - 0.06), CUT, MCON_PITCH)
         row.rect("met1", xa + 0.2, ring_far + 0.01, xb - 0.2, inner1 - 0.01)
@@ -444,7 +391,7 @@ def output_row(big, small, kind):
         gap = WELL_OVER + 0.45
         row.ring("vss", "p", xa - gap, da - gap, xb + gap, db + gap)
     else:
-        row.band(source, source_top, source_end, "power")
+        row.band(source, source_top, -big_width + 0.3, "power")
         box = row.shapes.box("diff", "poly", "li1")
         d = sorted((box[1] * s, box[3] * s))
         row.ring("vss", "p", box[0] - DIFF_TO_TAP, d[0] - 0.3, box[2] + DIFF_TO_TAP, d[1] + 0.3)
@@ -477,14 +424,10 @@ def build():
     rows = [
         output_row("xmn", "xm6", "n"),
         output_row("xmp", "xm5", "p"),
-        small_row("p", ("xm3", "xm4"), ["xq1", "xq2", "xb1", "xm7", "xbpr", "xbpc", "xbpi", "xbni", "xbng", "xbnf",
-                                         "xbnk", "xbno", "xbnq"],
-                  ["ibias", "gn", "vb1", "rp", "vcp", "out"],
-                  ["vdd", "a", "b", "nb_n", "vb2", "vb1", "ya", "rp", "rd", "gp", "rn", "gn", "vss", "vcn"]),
-        small_row("n", ("xm1", "xm2"), ["xqn", "xq3", "xb2", "xm8", "xbps", "xbpg", "xbpf", "xbpk", "xbpo", "xbpq",
-                                         "xbnr", "xbnc", "xbns"],
-                  ["in", "gp", "vb2", "nb_n", "rn", "vcn", "out"],
-                  ["vss", "a", "b", "nb_n", "vb1", "vb2", "zb", "rp", "gp", "vdd", "rn", "rdn", "gn", "vcp"]),
+        small_row("p", ("xm3", "xm4"), ["xq1", "xq2", "xb1", "xm7"], ["ibias", "vb1"],
+                  ["vdd", "a", "b", "nb_n", "vb2", "vb1", "ya"]),
+        small_row("n", ("xm1", "xm2"), ["xqn", "xq3", "xb2", "xm8"], ["in", "nb_n", "vb2"],
+                  ["vss", "a", "b", "nb_n", "vb1", "vb2", "zb"]),
     ]
     for row in rows:
         row.wire()
@@ -519,12 +462,6 @@ def build():
                 shapes.rect("met2", x0, low, x1, high)
                 shapes.rect("met3", x0, low, x1, high)
                 shapes.cuts("via2", x0 + 0.1, low + 0.1, x1 - 0.1, high - 0.1, VIA2, VIA2_PITCH)
-                if net in trunk_x and row is placed[0][0]:
-                    # the limit's followers read out: its trunk meets the out band over Mn
-                    xt = trunk_x[net]
-                    shapes.rect("met2", x1, low, xt + TRUNK, high)
-                    shapes.cuts("via2", xt, low + 0.05, xt + TRUNK, high - 0.05, VIA2, VIA2_PITCH)
-                    spans[net] += [low, high]
                 continue
             xt = trunk_x[net]
             shapes.rect("met2", x0, low, xt + TRUNK, high)
