@@ -610,7 +610,9 @@ Quiescent spread
 ``make iq-spread SIM_FLAGS="-j 2"`` runs the iq bench with 40 mismatch samples at ss_cold,
 ff_hot and ss_hot (ab_core extracted, rest schematic) and tools/iq_spread.py prints the
 table below from the runs' values; it fails on a missing sample or on a mean +/- 3 sigma
-outside 150 to 600 uA. Run on d554cb4, the core with its current limit.
+outside 150 to 600 uA. Run on d554cb4, the core with the current limit of branch
+limit-wip and its M5 and M6 4 % wider; the core on main keeps the M5 and M6 of before, and
+the target was not run on it (signoff/pending).
 
 .. list-table::
    :header-rows: 1

@@ -1,17 +1,33 @@
 Output current limit
 ====================
 
+Status: not in the core on main. The limit below was built and drawn on the branch
+limit-wip (last commit 07611e8), met short_limit and short_drive at the four corners, and
+made ring_32 fail: with 32 ohm and 200 pF at tt the channel oscillates at 44 MHz, 69 mV
+peak-to-peak of out - com before any kick, in CI's run of 1e6c0a8 (followers of 200 and
+80 um), and 168 mV with followers of 150 and 60 um (``signoff sim ... stab --corner tt``
+on the drawn core of 07611e8). ring_32 is met on main, so main keeps the core without the
+limit, and short_limit is listed in signoff/pending.
+
 With out shorted to com, each output stage drives as hard as its loop can, and with no
 limit the short bench read 131.7 mA at tt, 151.7 mA at ff_hot and 80.2 mA at ss_hot (peak
-current from vddo, drawn core extracted, before this change). The limit keeps the current
-that a short draws at 40 mA or more, above the 31 mA peak that 0.7 Vrms into 32 ohm needs,
-and its peak at 80 mA or less, for which the output metal is sized (doc/layout.rst,
-section "Metal for the output current").
+current from vddo, drawn core extracted). The limit is to keep the current that a short
+draws at 40 mA or more, above the 31 mA peak that 0.7 Vrms into 32 ohm needs, and its peak
+at 80 mA or less, for which the output metal would be sized (80 / (6.8 + 2.8) = 8.3 um of
+met3 on met2 at 85 C by the kit's technology LEF of the sky130_fd_sc_hd library).
+
+What is known of the oscillation, from scratch copies of the tt run folder with the drawn
+core of 07611e8 extracted: with the gates of the two followers of out (xbpo, xbno) tied to
+a fixed 1.65 V the channel is quiet (0.041 mV); with those gates behind a 1 Mohm and 1 pF
+low-pass, or with 2 pF on vcp and vcn, it still oscillates (166 and 172 mV). On the
+schematic, followers of 150 and 60 um were quiet and of 200 and 80 um oscillated. The cause
+is not found.
 
 Circuit
 -------
 
-The limit lives in ab_core and acts on the gates of the output devices directly.
+On the branch the limit lives in ab_core and acts on the gates of the output devices
+directly. The sizes are those of 07611e8.
 
 .. list-table::
    :header-rows: 1
@@ -74,10 +90,8 @@ extracted, rest schematic): a 0.7 Vrms tone at 10 kHz, then out shorted to com t
 0.1 ohm from 25 to 75 us. short_peak_ma is the largest current from vddo or into vsso over
 the short, the first nanoseconds included (row short_limit, at most 80 mA). short_hold_ma is
 the smaller of the mean currents from vddo over 35 to 45 us and 60 to 70 us, one in each
-half of the tone, which the limit holds (row short_drive, at least 40 mA).
-
-Runs of this revision's final core, one corner each (tt and ss_hot are in the results
-table of the README, from CI):
+half of the tone, which the limit holds (row short_drive, at least 40 mA). From CI's run of
+1e6c0a8, followers of 200 and 80 um (the run was stopped during its planted faults):
 
 .. list-table::
    :header-rows: 1
@@ -85,12 +99,24 @@ table of the README, from CI):
    * - corner
      - short_peak_ma
      - short_hold_ma
+   * - tt, 3.3 V
+     - 61.8
+     - 47.6
    * - ss_cold, 2.7 V
-     - 54.4
+     - 54.6
      - 42.5
    * - ff_hot, 3.6 V
-     - 76.4
-     - 60.7
+     - 76.7
+     - 60.8
+   * - ss_hot, 2.7 V
+     - 67.3
+     - 53.1
 
-The planted fault limit_copy_sink_doubled draws the copy's sink at twice its width, a slip
-of one number, and must fail short_limit.
+With followers of 150 and 60 um (07611e8), ff_hot read 79.4 mA peak and ss_cold held
+43.4 mA. The window is narrow: the copies' bias falls at ss_cold while the spike adds
+15 to 19 mA at ff_hot. On the branch the planted fault limit_copy_sink_doubled (the copy's
+sink drawn twice as wide) read 143.8 mA at ff_hot on the schematic.
+
+What the branch also holds: Mp in 58 fingers of 20.7 um and Mn in 110 fingers of 3.8 um
+with 8.5 um output bands for 80 mA, and M5 and M6 4 % wider to re-centre the quiescent
+current (make iq-spread on d554cb4, doc/benches.rst).

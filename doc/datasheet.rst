@@ -527,9 +527,9 @@ the stage through the handover: -66.9 dB at ss_hot and 0.03 Vrms is the worst po
 inside the -60 dB of thd_low. From 0.1 Vrms up the harmonics stay between 14 and 49 uV at
 every corner, so THD falls as the level rises, to between -83.1 dB (ss_cold) and -87.9 dB
 (ff_hot) at 0.7 Vrms. No run clipped, 2.7 V at 0.7 Vrms included. Levels above 0.7 Vrms were
-not run. These runs are of the core before its output current limit. Two runs of the core
-with the limit at 0.7 Vrms and 2.7 V (``thd --corner C --at vdd=2.7 --at arms=0.7`` on
-d554cb4) gave -82.6 dB at ss_cold and -79.6 dB at ss_hot, against -83.1 and -84.5 dB in the
+not run. These runs are of the core on main, which has no output current limit. Two runs of
+the core with the limit of branch limit-wip at 0.7 Vrms and 2.7 V (``thd --corner C --at
+vdd=2.7 --at arms=0.7`` on d554cb4) gave -82.6 dB at ss_cold and -79.6 dB at ss_hot, against -83.1 and -84.5 dB in the
 table. The loss at ss_hot is most likely the limit's followers starting to conduct at the
 tone's peaks, where Mp and Mn have 0.36 V across them; no node was probed to confirm it.
 The rows at 0.5 and 0.7 Vrms are in the results table.

@@ -231,9 +231,10 @@ Third round: beyond the specification
 The plan's third revision adds linearity at every listening level, an output current
 limit, and quiet transitions (standby, a soft start of com, a parked channel that
 calibrates through a replica stage, mute and under-voltage lockout). Its review found the
-cases below. The linearity at every level (next section) and the output current limit
-(Output current limit, a note of its own) are built; the residual after calibration is not
-centred yet (signoff/pending). None of DR18 to DR22 is built: each belongs to the modes
+cases below. The linearity at every level (next section) is built. The output current limit
+was built on a branch and is not on main, because it made ring_32 oscillate at tt (Output
+current limit, a note of its own); the residual after calibration is not centred yet. Both
+are in signoff/pending. None of DR18 to DR22 is built: each belongs to the modes
 (standby, park, aux_loop, uvlo), which the next work builds. None is part of the output current limit or of the work on the
 calibration residual, though DR20 budgets the pop from that residual.
 

@@ -386,5 +386,8 @@ schematic, or from scratch decks made from its run folder, as stated.
      - The followers hang on A and B, inside the inner Miller loop, with their gates held
        by 2 pF; the larger ones took the last of that loop's margin at tt. Scratch copies of
        the run folder with the followers removed, or at 100 and 40 um, read 0.041 mV.
-     - Followers of 150 and 60 um: 0.041 mV at tt on the schematic, and a short-bench peak
-       of 80.2 mA at ff_hot on the schematic against 85.1 mA with 100 and 40 um.
+     - Not mended. Followers of 150 and 60 um were quiet on the schematic (0.041 mV) but
+       read 167.8 mV with the drawn core extracted; tying the gates of the followers of out
+       to 1.65 V quieted it, a 1 Mohm and 1 pF low-pass on them or 2 pF on vcp and vcn did
+       not. Main keeps the core without the limit; the limit stays on branch limit-wip and
+       short_limit in signoff/pending.

@@ -4,8 +4,8 @@ Output core layout
 We drew the adaptive-load output core ab_core as one short gdstk script that places every
 shape on the sky130 layers itself. The device sizes sit in a table at the top of the script
 and follow the schematic of the core (W, L and fingers for each device), so a new size is a
-table edit and the arrays, bands and rings follow it. All 34 devices are thick-oxide
-g5v0d10v5 transistors under one HVI layer, the two 2 pF capacitors of the current limit too. ``make layout`` writes the GDS to the build folder
+table edit and the arrays, bands and rings follow it. All sixteen devices are thick-oxide
+g5v0d10v5 transistors under one HVI layer. ``make layout`` writes the GDS to the build folder
 and ``make layout-picture`` redraws the picture below from it.
 
 .. image:: ab_core_layout.png
@@ -19,16 +19,13 @@ The core is four rows of transistors with a routing channel on their right.
 - Above it, Mp with M5, gate line facing down, so that the two drain bands face each other
   and one met3 plate joins them as out.
 - Then the PMOS row of the gain stage and bias (M3 and M4 as a pair, xq1, xq2, xb1 and M7)
-  with the PMOS devices of the current limit (xbpr, xbpc, xbpi, xbni, xbng, xbnf, xbnk,
-  xbno, xbnq) in one vdd well with its own n-tap ring.
-- At the top, the NMOS row (M1 and M2 as a pair, xqn, xq3, xb2 and M8) with the limit's
-  NMOS devices (xbps, xbpg, xbpf, xbpk, xbpo, xbpq, xbnr, xbnc, xbns) in a substrate ring.
+  in one vdd well with its own n-tap ring.
+- At the top, the NMOS row (M1 and M2 as a pair, xqn, xq3, xb2 and M8) in a substrate ring.
 
 Every source, drain and gate reaches a horizontal met2 band over its row, and each band runs
-right to a vertical met3 trunk of its net in the channel. The twenty trunks are 0.8 um wide
-at a 1.6 um pitch. out, vddo and vsso stay on wide met3 bands over the output devices; only
-out also has a trunk, for the gates of the limit's followers of out, which a met2 extension
-of the out band over Mn joins. The ports are labelled on met3 in the top cell, vdd, vss, in
+right to a vertical met3 trunk of its net in the channel. The eleven trunks are 0.8 um wide
+at a 1.6 um pitch. Only out, vddo and vsso stay on wide met3 bands over the output devices
+and do not enter the channel. The ports are labelled on met3 in the top cell, vdd, vss, in
 and ibias on their trunks and out, vddo and vsso on their bands.
 
 Matching
@@ -45,10 +42,10 @@ both sides, so the extraction sees a shorted device that LVS drops.
    * - devices
      - order of units, left to right
    * - Mp, M5
-     - Mp 7, M5 2, Mp 15, M5 3, Mp 7. M5 sits in two vdd wells inside holes of Mp's vddo
-       well, near the array's middle.
+     - Mp 8, M5 2, Mp 14, M5 2, Mp 8. M5 sits in two vdd wells inside holes of Mp's vddo
+       well, symmetric about the array's middle.
    * - Mn, M6
-     - Mn 14, M6 1, Mn 27, M6 1, Mn 14, all in the substrate. The runs are separate
+     - Mn 4, M6 1, Mn 7, M6 1, Mn 4, all in the substrate. The runs are separate
        diffusions because the sources differ (vsso and vss).
    * - M1, M2
      - A B A B B A B A on one diffusion (A is M1), common centroid.
@@ -56,8 +53,8 @@ both sides, so the extraction sees a shorted device that LVS drops.
      - B A B A B B A B A B on one diffusion (A is M3), common centroid with the 2 to 3 ratio
        and the same 4 um finger.
 
-M5's fingers are 19.6 um against Mp's 20.7 um, as the schematic gives them (196 um in 10
-fingers and 1200 um in 58). Both have L = 0.5 um and share the gate-side edge of the diffusion and
+M5's fingers are 21 um against Mp's 20 um, as the schematic gives them (168 um in 8 fingers
+and 1200 um in 60). Both have L = 0.5 um and share the gate-side edge of the diffusion and
 one gate band.
 
 Wells, taps and guard rings
@@ -75,9 +72,9 @@ Metal for the output current
 ----------------------------
 
 The kit's nominal technology LEF of the sky130_fd_sc_hd library gives the average limits at
-Tj = 90 C, which we take for 85 C: 2.8 mA/um on met1 and met2, 6.8 mA/um on met3, 0.29 mA
-a via1. A short may last, so out, vddo and vsso are sized for the current limit's 80 mA
-(row short_limit) as if it were steady. Each band is met3 on met2 with via2 along it.
+Tj = 90 C, which we take for 85 C. We size out, vddo and vsso for the 31 mA peak as if it
+were a steady current, which is stricter than the half-wave average that each supply
+carries.
 
 .. list-table::
    :header-rows: 1
@@ -89,36 +86,32 @@ a via1. A short may last, so out, vddo and vsso are sized for the current limit'
      - limit (mA)
    * - out over Mp
      - met3 on met2
-     - 8.5
-     - 81.6
-   * - out over and past Mn
+     - 7.0
+     - 47.6
+   * - out over Mn
      - met3 on met2
-     - 8.5
-     - 81.6
+     - 5.0
+     - 34.0
    * - out between them
      - met3
-     - 74.4
-     - 506
+     - 35.8
+     - 243
    * - vddo over Mp
      - met3 on met2
-     - 8.69
-     - 83.4
-   * - vsso past Mn
+     - 9.5
+     - 64.6
+   * - vsso over Mn
      - met3 on met2
-     - 8.5
-     - 81.6
-   * - one drain or source strip of Mp or Mn
+     - 6.3
+     - 42.8
+   * - one drain strip of Mp
      - met1
-     - 0.6
-     - 1.68
+     - 0.45
+     - 1.26
 
-Mp has 58 fingers of 20.7 um with both of its bands over them, so a strip carries only the
-current of the part of its fingers outside the band it feeds: at most 1.59 mA (80 mA over
-29 drains, 11.9 of 20.7 um). Mn has 110 fingers of 3.8 um and its bands lie past them, so
-each of its 55 drain strips carries its whole 1.45 mA to the band. Sized for 31 mA, Mn had 30
-fingers of 14 um, whose 15 drain strips carried 2.1 mA each against 1.26 mA for the
-0.45 um strips of then; the 80 mA sizing mends that too. Each strip meets its band through
-about 26 vias (7.5 mA).
+The limits count met3 alone at 6.8 mA/um and met1 at 2.8 mA/um. One drain strip of Mp
+carries at most 1.03 mA at the peak (31 mA over 30 strips). The out band over Mp has 630
+vias to its strips at 0.29 mA each, and the narrowest band, out over Mn, has 225.
 
 Results
 -------
