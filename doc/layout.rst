@@ -72,7 +72,9 @@ Metal for the output current
 ----------------------------
 
 The kit's nominal technology LEF of the sky130_fd_sc_hd library gives the average limits at
-Tj = 90 C, which we take for 85 C. We size out, vddo and vsso for the 31 mA peak as if it
+Tj = 90 C, which we take for 85 C. This core has no output current limit, so a short can
+draw more than the 31 mA sized here (doc/current_limit.rst); the redraw for 80 mA is on
+branch limit-wip. We size out, vddo and vsso for the 31 mA peak as if it
 were a steady current, which is stricter than the half-wave average that each supply
 carries.
 
