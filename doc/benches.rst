@@ -743,12 +743,12 @@ other corners, levels and supplies were not.
 Run times
 ---------
 
-From ``.ci/run`` on a clean clone of 615ef52 (8 cores, empty HOME): 38 min 4 s of wall time
-and 254 min of CPU for both configurations, the logic and flow benches, the model and the
-pytest tests, over the 30 minutes that CI aims at. signoff's spec check of the channel took
-1726 s and its three planted faults 438 s; the core's configuration took under two minutes.
-The run of aad43cf took 11 min 9 s. The rows thd_low and model_thd_low add 40 thd runs and
-8 model runs, each thd run took 130 to 170 s at ss_cold with eight runs sharing the cores,
-and the four model runs without a tone took 320 to 514 s. The pm runs whose operating point
-came from the 500 us pseudo-transient (ss_cold, jack open) took 241 s against 143 s for the
-one that converged by gmin stepping. The flow bench took 134 s of wall time.
+From ``.ci/run`` on a clean clone of e9dc538 (8 cores, empty HOME): 33 min 8 s of wall time
+and 218 min of CPU for both configurations, the logic and flow benches, the model and the
+pytest tests, over the 30 minutes that CI aims at (listed in signoff/pending). signoff's
+spec check of the channel took 1512 s and its three planted faults 378 s; the core's
+configuration took under two minutes. The short bench's four runs took about 4 to 6
+minutes each with the other runs sharing the cores. The run of 615ef52 took 38 min 4 s,
+and an earlier run of 1e6c0a8, with the current limit and eight cores shared with other
+work, ran its spec check for 3423 s. The flow bench took 134 s of wall time in the run of
+615ef52.
