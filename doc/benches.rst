@@ -747,8 +747,8 @@ From ``.ci/run`` on a clean clone of e9dc538 (8 cores, empty HOME): 33 min 8 s o
 and 218 min of CPU for both configurations, the logic and flow benches, the model and the
 pytest tests, over the 30 minutes that CI aims at (listed in signoff/pending). signoff's
 spec check of the channel took 1512 s and its three planted faults 378 s; the core's
-configuration took under two minutes. The short bench's four runs took about 4 to 6
-minutes each with the other runs sharing the cores. The run of 615ef52 took 38 min 4 s,
+configuration took under two minutes. The short bench's four runs took 107 to 195 s each
+with the other runs sharing the cores (file times of their folders). The run of 615ef52 took 38 min 4 s,
 and an earlier run of 1e6c0a8, with the current limit and eight cores shared with other
 work, ran its spec check for 3423 s. The flow bench took 134 s of wall time in the run of
 615ef52.
