@@ -20,8 +20,13 @@ What is known of the oscillation, from scratch copies of the tt run folder with 
 core of 07611e8 extracted: with the gates of the two followers of out (xbpo, xbno) tied to
 a fixed 1.65 V the channel is quiet (0.041 mV); with those gates behind a 1 Mohm and 1 pF
 low-pass, or with 2 pF on vcp and vcn, it still oscillates (166 and 172 mV). On the
-schematic, followers of 150 and 60 um were quiet and of 200 and 80 um oscillated. The cause
-is not found.
+schematic, followers of 150 and 60 um were quiet and of 200 and 80 um oscillated.
+
+The cause, found later (doc/failures.rst, entry 49): in the oscillating runs ngspice's
+operating point had failed, and the pseudo-transient left about 4 mA in the stab bench's
+1 kH DC path, so the channel sat sinking 4 mA. With that path removed the same core read
+below 1e-7 mV. The channel of main oscillates the same way with 4 mA or more in the load,
+with or without the limit, so the limit waits for the gate damping that entry 49 describes.
 
 Circuit
 -------

@@ -537,6 +537,18 @@ short_limit (at most 80 mA) is missed at every corner and listed in signoff/pend
 short_drive (at least 40 mA held) is met. A limit that met both rows is on branch
 limit-wip but made the channel oscillate at tt with 32 ohm (doc/current_limit.rst).
 
+Stability under load
+--------------------
+
+Not met. With 4 mA or more flowing in 32 ohm and 200 pF, either way, the channel
+oscillates near 44 MHz: 55 to 414 mV peak-to-peak of out - com at tt from the ring_load
+bench on the schematic of a1e1a5a (branch loadstab), 70 to 477 mV in scratch copies of the
+stab run folders with ab_core extracted. ring_32 kicks the channel at quiescence only, and
+the THD benches' steps are too long to show 44 MHz, so their figures do not exclude it.
+Every tone above about 0.09 Vrms into 32 ohm passes through that current. The cause and a
+damping of A and B that held it in scratch runs are in doc/failures.rst (entry 49); it is
+not yet in the core, and it is listed in signoff/pending.
+
 Curves
 ------
 

@@ -391,3 +391,32 @@ schematic, or from scratch decks made from its run folder, as stated.
        to 1.65 V quieted it, a 1 Mohm and 1 pF low-pass on them or 2 pF on vcp and vcn did
        not. Main keeps the core without the limit; the limit stays on branch limit-wip and
        short_limit in signoff/pending.
+   * - 49
+     - The channel oscillates at about 44 MHz whenever its output carries a few milliamps
+       into 32 ohm and 200 pF. Scratch copies of the tt stab run folder of a1e1a5a (ab_core
+       extracted, no kick needed) with a DC source between out and com read 72 mV
+       peak-to-peak of out - com with 4 mA sunk, 70 mV with 4 mA sourced, 420 and 477 mV
+       with 30 mA either way, and nothing (below 1e-7 mV) with 0.5, 1 and 2 mA sunk or 1 mA
+       sourced. The ring_load bench (branch loadstab; 4 and 30 mA each way, a kick at each
+       level, 2 ns steps) on the schematic of a1e1a5a read 55 to 414 mV at tt. ring_32
+       kicks the channel at quiescence only, and the thd bench's 0.1 us steps with gear
+       integration cannot show 44 MHz, so no row saw it. The oscillation of entry 48 is the
+       same one: in that run ngspice's operating point failed, the pseudo-transient left
+       about 4 mA in the stab bench's 1 kH DC path (its time constant is 31 s), and the
+       channel sat sinking 4 mA with Mp nearly off (A at 3.11 V of 3.3 V). With the DC
+       path removed the same core with the limit read below 1e-7 mV.
+     - Once one output device turns off, its partner's gate node (A or B) leaves the diode
+       of its adaptive load and has only its own capacitance to the rail, so the second
+       stage's transconductance above 10 MHz rises many times and the loop through Cc,
+       Rz and the Zobel crosses over past the internal poles.
+     - Not mended. In scratch copies of the stab folders (ab_core extracted, 3 us, kick-free
+       window), an ideal 2 kohm in series with 3 pF from A to vddo and from B to vsso read
+       below 1e-5 mV at all four corners with 30 mA sunk and sourced, and left ring_32 at
+       quiescence as it was (0.041, 0.038, 0.047, 0.034 mV at tt, ss_cold, ff_hot,
+       ss_hot); 2 kohm and 10 pF, 1 kohm and 10 pF, 4 kohm and 5 pF, and 2 pF from A and B
+       to out also held at tt; 2 pF alone on A and B did not (194 and 288 mV). Drawn from
+       MOS (triode PMOS from A with its gate on vss, triode NMOS from B with its gate on
+       vdd, 3 pF MOS capacitors), ring_load on the schematic read 2.5 mV at tt and 245 and
+       334 mV at ss_cold and ss_hot, 0.19 mV at ff_hot: at 2.7 V the triode devices leave
+       far more than 2 kohm. The work, not drawn, is on branch loadstab; ring_load is
+       listed in signoff/pending.
