@@ -1,6 +1,6 @@
 smidgenull loop gain of the channel and the common output, double injection, 32 ohm and 200 pF between them
 .include circuits/opamp_ab.spice
-.param vchannel=1 ichannel=0 vcommon=0 icommon=0 rload=32 cload=200p
+.param vchannel=1 ichannel=0 vcommon=0 icommon=0 rload=32 cload=200p iload=0
 
 * SUPPLIES
 vsupply vsup 0 {vdd}
@@ -36,6 +36,10 @@ iprobe 0 out dc 0 ac {ichannel}
 rload out com {rload}
 cload out com {cload}
 
+* DC LOAD CURRENT
+* Drawn from out into com, so the channel sources iload and the common output sinks it.
+iload out com dc {iload}
+
 * DC PATH FOR THE OPERATING POINT
 * ngspice finds no operating point at ss_cold once the load is 300 ohm or open, so 50 ohm
 * through 1 kH holds out and com together at DC and is open from 100 Hz up.
@@ -45,23 +49,23 @@ ldc ndc com 1000
 * Middlebrook double injection, one loop at a time: voltage run, then current run.
 .control
 save out out_drive com com_drive i(vprobe) i(vprobe_com)
-ac dec 40 100 200meg
+ac dec 40 100 1g
 let tv = -v(out_drive) / v(out)
 alterparam vchannel=0
 alterparam ichannel=1
 reset
-ac dec 40 100 200meg
+ac dec 40 100 1g
 let ti = i(vprobe) / (1 - i(vprobe))
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 alterparam ichannel=0
 alterparam vcommon=1
 reset
-ac dec 40 100 200meg
+ac dec 40 100 1g
 let tv_com = -v(com_drive) / v(com)
 alterparam vcommon=0
 alterparam icommon=1
 reset
-ac dec 40 100 200meg
+ac dec 40 100 1g
 let ti_com = i(vprobe_com) / (1 - i(vprobe_com))
 let loop_com = (ac3.tv_com * ti_com - 1) / (ac3.tv_com + ti_com + 2)
 let loop = ac2.loop

@@ -2,7 +2,7 @@ smidgenull stability after a kick into each op-amp's first-stage output, 2 ns st
 .include circuits/opamp_ab.spice
 .include circuits/lpf3.spice
 .include circuits/common_out.spice
-.param rload=1e9 cload=0
+.param rload=1e9 cload=0 iload=0
 
 * SUPPLIES
 vsupply vsup 0 {vdd}
@@ -33,6 +33,10 @@ cwire_com com vss 200f
 rload out com {rload}
 cload out com {cload+1f}
 
+* DC LOAD CURRENT
+* Drawn from out into com, so the channel sources iload and the common output sinks it.
+iload out com dc {iload}
+
 * DC PATH FOR THE OPERATING POINT
 * Like the pm bench, 32 ohm through 1 kH holds out and com together at DC, so that ngspice
 * finds the operating point at ss_cold, and carries a constant current over the window.
@@ -52,13 +56,17 @@ meas tran before_mv pp vdiff from=1u to=3u
 meas tran after_channel pp vdiff from=4u to=5u
 meas tran after_common pp v(com) from=7u to=8u
 meas tran after_diff pp vdiff from=7u to=8u
+meas tran settled_channel pp vdiff from=4.5u to=5u
+meas tran settled_common pp vdiff from=6.5u to=8u
 let ring_before_mv = before_mv * 1e3
 let ring_channel_mv = after_channel * 1e3
 let ring_common_mv = after_common * 1e3
 let ring_diff_mv = after_diff * 1e3
+let ring_settled_mv = max(settled_channel, settled_common) * 1e3
 echo "ring_before_mv = $&ring_before_mv"
 echo "ring_channel_mv = $&ring_channel_mv"
 echo "ring_common_mv = $&ring_common_mv"
 echo "ring_diff_mv = $&ring_diff_mv"
+echo "ring_settled_mv = $&ring_settled_mv"
 .endc
 .end
