@@ -65,7 +65,7 @@ xpullup o1 sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd
 
 * COMPENSATION
 xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2 $ Cc 3.24 pF, against 200 pF and the Zobel, 6 MHz into 32 ohm at tt
-xrz cz out vss sky130_fd_pr__res_high_po w=1.41 l=3.6 $ Rz about 1.1 kohm, keeps the right-half-plane zero away
+xrz cz out vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ Rz about 1.5 kohm, keeps the right-half-plane zero away
 
 * WIRE LOADS
 cwo1 o1 vss 10f
