@@ -44,6 +44,19 @@ NETS = {
     "xmn": ("out", "b", "vsso"),
 }
 
+# DAMPING PASSIVES
+# As in circuits/ab_core.spice: W and L in um, first end and second end. A MIM's first end
+# is its top plate (capm under met4), its second the met3 bottom plate.
+RESISTORS = {
+    "xrla": (2.85, 3.1, "a", "la"),
+    "xrlb": (2.85, 3.1, "b", "lb"),
+}
+CAPACITORS = {
+    "xcla1": (100, 100, "la", "ya"),
+    "xcla2": (100, 100, "la", "ya"),
+    "xclb": (100, 100, "lb", "zb"),
+}
+
 # METAL FOR THE OUTPUT CURRENT
 # The kit's technology LEF (sky130_fd_sc_hd__nom.tlef) allows an average of 2.8 mA/um on
 # met1 and met2 and 6.8 mA/um on met3 at Tj = 90 C, which covers 85 C. We size out, vddo
@@ -60,6 +73,7 @@ LAYERS = {
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "hvi": (75, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "hvntm": (125, 20), "met3_label": (70, 5), "boundary": (235, 4),
+    "poly_res": (66, 13), "rpm": (86, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 
 # RULES USED (um)
@@ -83,6 +97,20 @@ TRUNK = 0.8
 TRUNK_PITCH = 1.6
 ROW_GAP = 2.1
 GRID = 0.005
+# poly beyond the resistor marker, one 2.0 um contact slot long
+HEAD = 2.08
+SLOT = 0.19
+SLOT_SPACE = 0.52
+RPM_OVER = 0.2
+PSDM_OVER = 0.11
+NPC_OVER = 0.095
+RES_CLEAR = 1.0  # resistor poly to the rows and the channel
+PAD_CLEAR = 0.15  # met2 pads over the heads to the bands
+VIA3 = 0.2
+VIA3_PITCH = 0.4
+CAPM_OVER_VIA3 = 0.14
+PLATE_OVER = 0.6  # met3 bottom plate beyond capm
+PLATE_GAP = 1.2  # bottom plate to any other met3
 
 
 def snap(value):
@@ -111,6 +139,19 @@ class Shapes:
             for j in range(along):
                 cx, cy = snap(left + i * pitch), snap(bottom + j * pitch)
                 self.rect(layer, cx, cy, cx + size, cy + size)
+
+    def gaps(self, layer, x0, x1):
+        """Free intervals in y of a layer across the x range, bottom first."""
+        number, kind = LAYERS[layer]
+        spans = sorted((b[0][1], b[1][1]) for b in (p.bounding_box() for p in self.polygons
+                                                      if (p.layer, p.datatype) == (number, kind))
+                       if b[0][0] < x1 and b[1][0] > x0)
+        free, top = [], -1e9
+        for y0, y1 in spans:
+            if y0 > top:
+                free.append((top, y0))
+            top = max(top, y1)
+        return free + [(top, 1e9)]
 
     def box(self, *layers):
         chosen = [p for p in self.polygons if not layers or (p.layer, p.datatype) in [LAYERS[n] for n in layers]]
@@ -315,6 +356,53 @@ class Row:
         return min(xs) - 0.3, max(xs) + 0.3
 
 
+# DAMPING PASSIVES
+def resistor(shapes, x0, yc, width, length):
+    """A res_high_po along x with contacted heads; returns the two heads' met1 boxes.
+
+    Magic extracts l as the length of the marker, so the marker is drawn at exactly the
+    schematic's L and each head's contact region reaches 0.08 um into it, as Magic reads it.
+    """
+    y0, y1 = yc - width / 2, yc + width / 2
+    x1 = x0 + 2 * HEAD + length
+    shapes.rect("poly", x0, y0, x1, y1)
+    shapes.rect("poly_res", x0 + HEAD, y0, x1 - HEAD, y1)
+    shapes.rect("rpm", x0 - RPM_OVER, y0 - RPM_OVER, x1 + RPM_OVER, y1 + RPM_OVER)
+    shapes.rect("psdm", x0 - PSDM_OVER, y0 - PSDM_OVER, x1 + PSDM_OVER, y1 + PSDM_OVER)
+    shapes.rect("npc", x0 - NPC_OVER, y0 - NPC_OVER, x1 + NPC_OVER, y1 + NPC_OVER)
+    count = int((width - 0.16 + SLOT_SPACE) / (SLOT + SLOT_SPACE))
+    bottom = yc - (count * SLOT + (count - 1) * SLOT_SPACE) / 2
+    ends = [((x0, x0 + HEAD + 0.08), (x0 + 0.08, x0 + HEAD)),
+            ((x1 - HEAD - 0.08, x1), (x1 - HEAD, x1 - 0.08))]
+    heads = []
+    for (h0, h1), (s0, s1) in ends:
+        for i in range(count):
+            c0 = bottom + i * (SLOT + SLOT_SPACE)
+            shapes.rect("licon", s0, c0, s1, c0 + SLOT)
+        shapes.rect("li1", h0, y0, h1, y1)
+        shapes.cuts("mcon", h0 + 0.1, y0 + 0.1, h1 - 0.1, y1 - 0.1, CUT, MCON_PITCH)
+        shapes.rect("met1", h0, y0, h1, y1)
+        heads.append((h0, y0, h1, y1))
+    return heads
+
+
+def stack(shapes, x0, y0, x1, y1):
+    """Pads from met1 up to met4 over one box, with a full array of each via."""
+    for layer in ("met1", "met2", "met3", "met4"):
+        shapes.rect(layer, x0, y0, x1, y1)
+    shapes.cuts("via", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, VIA, VIA_PITCH)
+    shapes.cuts("via2", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, VIA2, VIA2_PITCH)
+    shapes.cuts("via3", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, VIA3, VIA3_PITCH)
+
+
+def mim(shapes, x0, y0, width, length):
+    """A cap_mim_m3_1's capm and its via3 array; the met3 and met4 plates are drawn per side."""
+    shapes.rect("capm", x0, y0, x0 + width, y0 + length)
+    inset = CAPM_OVER_VIA3
+    shapes.cuts("via3", x0 + inset, y0 + inset, x0 + width - inset, y0 + length - inset, VIA3, VIA3_PITCH)
+    return x0, y0, x0 + width, y0 + length
+
+
 # OUTPUT DEVICES
 def split(count):
     """Units of an output device in three runs, a quarter, a half and a quarter."""
@@ -420,6 +508,93 @@ def small_row(kind, matched, singles, gate_nets, sd_nets):
     return row
 
 
+def band_span(placed, index, net):
+    """y range of a row's band of a net, in the core's coordinates."""
+    row, offset = placed[index]
+    for name, d0, d1, style in row.bands:
+        if name == net:
+            return tuple(sorted((row.s * d0 + offset, row.s * d1 + offset)))
+    raise KeyError(f"row {index} has no {net} band")
+
+
+def drop(shapes, head, band):
+    """met1 from a resistor head to a met2 band above or below it, with vias in the band."""
+    x0, y0, x1, y1 = head
+    low, high = band
+    shapes.rect("met1", x0, min(y0, low), x1, max(y1, high))
+    shapes.cuts("via", x0 + 0.1, low + 0.1, x1 - 0.1, high - 0.1, VIA, VIA_PITCH)
+
+
+def passives(shapes, placed, trunk_x, spans, channel, core):
+    """The series R-C across each limiter: R beside the rows, the MIMs beside and above them."""
+    # RESISTOR ON B
+    # Right of the Mn row, between M6's drain band and Mn's gate band, which it taps.
+    width, length, node, tail_b = RESISTORS["xrlb"]
+    x1 = channel - RES_CLEAR
+    x0 = x1 - 2 * HEAD - length
+    assert x0 >= placed[0][0].shapes.box()[2] + RES_CLEAR, "xrlb does not fit beside the Mn row"
+    gate = band_span(placed, 0, node)
+    gap = [g for g in shapes.gaps("met2", x0, x1) if g[1] <= gate[0] + 1e-6][-1]
+    assert gap[1] - gap[0] >= width + 2 * PAD_CLEAR, "xrlb is too wide for its gap"
+    heads_b = resistor(shapes, x0, (gap[0] + gap[1]) / 2, width, length)
+    drop(shapes, heads_b[0], gate)
+    stack(shapes, *heads_b[1])
+    # RESISTOR ON A
+    # Right of M7 at the end of the PMOS row, below the NMOS row's bands; it taps the a band.
+    width, length, node, tail_a = RESISTORS["xrla"]
+    row = placed[2][0].shapes.box()
+    x0 = max(row[2], placed[3][0].shapes.box()[2]) + RES_CLEAR
+    x1 = x0 + 2 * HEAD + length
+    assert x1 <= channel - RES_CLEAR, "xrla does not fit left of the channel"
+    gap = [g for g in shapes.gaps("met2", x0, x1) if g[0] >= row[3] - 1e-6][0]
+    assert gap[1] - gap[0] >= width + 2 * PAD_CLEAR, "xrla is too wide for its gap"
+    heads_a = resistor(shapes, x0, (gap[0] + gap[1]) / 2, width, length)
+    drop(shapes, heads_a[0], band_span(placed, 2, node))
+    stack(shapes, *heads_a[1])
+    # CAPACITORS
+    # The units of one side share their plates. The b side stands in a column right of the
+    # channel from the core's bottom; the a side is a row above both, its last unit over b's.
+    side_b = [c for c in CAPACITORS.values() if c[2] == tail_b]
+    side_a = [c for c in CAPACITORS.values() if c[2] == tail_a]
+    column = max(trunk_x.values()) + TRUNK + PLATE_GAP + PLATE_OVER
+    units = {tail_b: [], tail_a: []}
+    y = core[1] + PLATE_OVER
+    for w, l, top, bottom in side_b:
+        units[tail_b].append(mim(shapes, column, y, w, l))
+        y += l + 2 * PLATE_OVER + PLATE_GAP
+    x = column + max(c[0] for c in side_b)
+    y = max(y, core[3] + PLATE_GAP + PLATE_OVER)
+    for w, l, top, bottom in side_a:
+        units[tail_a].append(mim(shapes, x - w, y, w, l))
+        x -= w + PLATE_GAP
+    plates = {}
+    for tail, boxes in units.items():
+        x0, y0 = min(b[0] for b in boxes), min(b[1] for b in boxes)
+        x1, y1 = max(b[2] for b in boxes), max(b[3] for b in boxes)
+        shapes.rect("met3", x0 - PLATE_OVER, y0 - PLATE_OVER, x1 + PLATE_OVER, y1 + PLATE_OVER)
+        shapes.rect("met4", x0, y0, x1, y1)
+        plates[tail] = (x0, y0, x1, y1)
+    # BOTTOM PLATES
+    # M6's drain band runs on under the trunks to a via2 column in the plate's margin.
+    zb = side_b[0][3]
+    band = band_span(placed, 0, zb)
+    x0, y0, x1, y1 = plates[tail_b]
+    shapes.rect("met2", trunk_x[zb], band[0], x0, band[1])
+    shapes.rect("met2", x0 - PLATE_OVER, y0, x0, band[1])
+    shapes.cuts("via2", x0 - PLATE_OVER + 0.15, y0, x0 - 0.15, band[1] - 0.1, VIA2, VIA2_PITCH)
+    # the ya trunk rises into its plate's margin
+    ya = side_a[0][3]
+    x0, y0, x1, y1 = plates[tail_a]
+    assert x0 < trunk_x[ya] < x1 - TRUNK, "the ya trunk misses its plate"
+    shapes.rect("met3", trunk_x[ya], max(spans[ya]), trunk_x[ya] + TRUNK, y0 - PLATE_OVER / 2)
+    # TOP PLATES
+    # la and lb on met4 from the resistors' heads
+    x0, y0, x1, y1 = heads_b[1]
+    shapes.rect("met4", x0, y0, plates[tail_b][0] + 1.0, y1)
+    x0, y0, x1, y1 = heads_a[1]
+    shapes.rect("met4", x0, y0, x1, plates[tail_a][1] + 1.0)
+
+
 def build():
     rows = [
         output_row("xmn", "xm6", "n"),
@@ -483,6 +658,8 @@ def build():
     # MARKERS
     core = shapes.box()
     shapes.rect("hvi", core[0] - 0.6, core[1] - 0.6, core[2] + 0.6, core[3] + 0.6)
+    core = shapes.box()
+    passives(shapes, placed, trunk_x, spans, channel, core)
     # PORTS
     labels = []
     for net in ("vdd", "vss", "in", "ibias"):
