@@ -571,10 +571,18 @@ def passives(shapes, placed, trunk_x, spans, channel, core):
     for tail, boxes in units.items():
         x0, y0 = min(b[0] for b in boxes), min(b[1] for b in boxes)
         x1, y1 = max(b[2] for b in boxes), max(b[3] for b in boxes)
-        shapes.rect("met3", x0 - PLATE_OVER, y0 - PLATE_OVER, x1 + PLATE_OVER, y1 + PLATE_OVER)
         shapes.rect("met4", x0, y0, x1, y1)
         plates[tail] = (x0, y0, x1, y1)
     # BOTTOM PLATES
+    # The a side's plate reaches over the ya trunk, which rises into it.
+    ya = side_a[0][3]
+    x0, y0, x1, y1 = plates[tail_b]
+    shapes.rect("met3", x0 - PLATE_OVER, y0 - PLATE_OVER, x1 + PLATE_OVER, y1 + PLATE_OVER)
+    x0, y0, x1, y1 = plates[tail_a]
+    left = min(x0 - PLATE_OVER, trunk_x[ya] - PLATE_OVER)
+    right = max(x1 + PLATE_OVER, trunk_x[ya] + TRUNK + PLATE_OVER)
+    shapes.rect("met3", left, y0 - PLATE_OVER, right, y1 + PLATE_OVER)
+    shapes.rect("met3", trunk_x[ya], max(spans[ya]), trunk_x[ya] + TRUNK, y0 - PLATE_OVER / 2)
     # M6's drain band runs on under the trunks to a via2 column in the plate's margin.
     zb = side_b[0][3]
     band = band_span(placed, 0, zb)
@@ -582,17 +590,14 @@ def passives(shapes, placed, trunk_x, spans, channel, core):
     shapes.rect("met2", trunk_x[zb], band[0], x0, band[1])
     shapes.rect("met2", x0 - PLATE_OVER, y0, x0, band[1])
     shapes.cuts("via2", x0 - PLATE_OVER + 0.15, y0, x0 - 0.15, band[1] - 0.1, VIA2, VIA2_PITCH)
-    # the ya trunk rises into its plate's margin
-    ya = side_a[0][3]
-    x0, y0, x1, y1 = plates[tail_a]
-    assert x0 < trunk_x[ya] < x1 - TRUNK, "the ya trunk misses its plate"
-    shapes.rect("met3", trunk_x[ya], max(spans[ya]), trunk_x[ya] + TRUNK, y0 - PLATE_OVER / 2)
     # TOP PLATES
     # la and lb on met4 from the resistors' heads
     x0, y0, x1, y1 = heads_b[1]
     shapes.rect("met4", x0, y0, plates[tail_b][0] + 1.0, y1)
     x0, y0, x1, y1 = heads_a[1]
-    shapes.rect("met4", x0, y0, x1, plates[tail_a][1] + 1.0)
+    plate = plates[tail_a]
+    shapes.rect("met4", x0, y0, x1, plate[1] + 1.0)
+    shapes.rect("met4", min(x0, plate[0]), plate[1], max(x1, plate[0] + 1.0), plate[1] + 1.0)
 
 
 def build():
