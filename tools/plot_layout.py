@@ -17,6 +17,8 @@ SHOWN = [
     ("met1", (68, 20), "#1e88e5"),
     ("met2", (69, 20), "#ab47bc"),
     ("met3", (70, 20), "#ffb300"),
+    ("met4", (71, 20), "#00acc1"),
+    ("capm", (89, 44), "#4e342e"),
 ]
 
 
@@ -26,8 +28,10 @@ def main(gds, picture):
     figure, axes = plt.subplots(figsize=(6.4, 6.4))
     for name, (layer, datatype), colour in SHOWN:
         shapes = [p.points for p in cell.get_polygons(layer=layer, datatype=datatype)]
-        alpha = 0.6 if name in ("nwell", "met3") else 0.45
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha,
+        alpha = 0.6 if name in ("nwell", "met3") else 0.25 if name == "met4" else 0.45
+        # capm as an outline, so that the plates under it still show
+        faces, edges = ("none", colour) if name == "capm" else (colour, "none")
+        axes.add_collection(PolyCollection(shapes, facecolors=faces, edgecolors=edges, alpha=alpha,
                                            label=name, antialiased=False))
     for label in cell.labels:
         axes.annotate(label.text, label.origin, fontsize=7, ha="center", va="center", weight="bold")
