@@ -4,16 +4,19 @@ Output core layout
 We drew the adaptive-load output core ab_core as one short gdstk script that places every
 shape on the sky130 layers itself. The device sizes sit in a table at the top of the script
 and follow the schematic of the core (W, L and fingers for each device), so a new size is a
-table edit and the arrays, bands and rings follow it. All sixteen devices are thick-oxide
-g5v0d10v5 transistors under one HVI layer. ``make layout`` writes the GDS to the build folder
-and ``make layout-picture`` redraws the picture below from it.
+table edit and the arrays, bands and rings follow it. The sixteen transistors are thick-oxide
+g5v0d10v5 devices under one HVI layer. The series R-C across each limiter adds two
+res_high_po resistors and three cap_mim_m3_1 units, whose sizes sit in two more tables that
+the drawing follows in the same way. ``make layout`` writes the GDS to the build folder and
+``make layout-picture`` redraws the picture below from it.
 
 .. image:: ab_core_layout.png
 
 Floorplan
 ---------
 
-The core is four rows of transistors with a routing channel on their right.
+The core is four rows of transistors with a routing channel on their right, and the MIM
+capacitors of the damping R-C beside and above them.
 
 - At the bottom, Mn with M6 in a substrate guard ring. Their gate line faces up.
 - Above it, Mp with M5, gate line facing down, so that the two drain bands face each other
@@ -21,12 +24,42 @@ The core is four rows of transistors with a routing channel on their right.
 - Then the PMOS row of the gain stage and bias (M3 and M4 as a pair, xq1, xq2, xb1 and M7)
   in one vdd well with its own n-tap ring.
 - At the top, the NMOS row (M1 and M2 as a pair, xqn, xq3, xb2 and M8) in a substrate ring.
+- Right of the channel, from the core's bottom, the b side's 20 pF MIM (xclb).
+- Above all of it, the a side's two 20 pF MIMs (xcla1 and xcla2) in one row on a shared
+  plate, the right one over xclb.
 
 Every source, drain and gate reaches a horizontal met2 band over its row, and each band runs
 right to a vertical met3 trunk of its net in the channel. The eleven trunks are 0.8 um wide
 at a 1.6 um pitch. Only out, vddo and vsso stay on wide met3 bands over the output devices
 and do not enter the channel. The ports are labelled on met3 in the top cell, vdd, vss, in
 and ibias on their trunks and out, vddo and vsso on their bands.
+
+Damping R-C
+-----------
+
+Each limiter (M7 from a to ya, M8 from b to zb) has a series R-C across it. The resistors
+are res_high_po of W 2.85 um and L 3.1 um, and each sits where the band of its node passes.
+
+- xrla sits right of M7 at the end of the PMOS row, in the free strip under the NMOS row's
+  bands. Its a head drops on met1 to the PMOS row's a band.
+- xrlb sits right of the Mn row, between M6's drain band and Mn's gate band. Its b head
+  rises on met1 to that gate band.
+- The other head of each climbs to met4, which runs as la or lb to the top plates.
+- M6's zb band runs on under the trunks to a column of via2 in the margin of xclb's bottom
+  plate. The ya trunk rises out of the channel into the a side's plate.
+
+The top plate (capm under met4, with via3 over all of it) is each MIM's first end and the
+met3 bottom plate, 0.6 um beyond capm, its second, so the bottom plates load the low
+impedance nodes ya and zb. No trunk runs under a plate, and every other met3 stays at least
+1.2 um from a bottom plate.
+
+Magic extracts a resistor's l as the length of its marker (66/13), so we draw the marker at
+exactly the schematic's L with one 2.0 um contact slot across each head. For this width Magic
+names the kit's fixed-width model sky130_fd_pr__res_high_po_2p85, which LVS matches to the
+schematic's res_high_po at W 2.85 um and L 3.1 um. A MIM's W and L are those of its capm.
+The extraction also holds 1.71 pF from la to ya and 0.86 pF from lb to zb beside the MIMs,
+about 4% of their value. That is Magic's met4 to met3 overlap capacitance over the capm's
+area, and it stays the same with a via3 pitch ten times coarser.
 
 Matching
 --------
@@ -42,8 +75,8 @@ both sides, so the extraction sees a shorted device that LVS drops.
    * - devices
      - order of units, left to right
    * - Mp, M5
-     - Mp 8, M5 2, Mp 14, M5 2, Mp 8. M5 sits in two vdd wells inside holes of Mp's vddo
-       well, symmetric about the array's middle.
+     - Mp 8, M5 2, Mp 14, M5 3, Mp 8. M5 sits in two vdd wells inside holes of Mp's vddo
+       well. Its ten fingers make five units, so the two runs differ by one unit.
    * - Mn, M6
      - Mn 4, M6 1, Mn 7, M6 1, Mn 4, all in the substrate. The runs are separate
        diffusions because the sources differ (vsso and vss).
@@ -53,9 +86,9 @@ both sides, so the extraction sees a shorted device that LVS drops.
      - B A B A B B A B A B on one diffusion (A is M3), common centroid with the 2 to 3 ratio
        and the same 4 um finger.
 
-M5's fingers are 21 um against Mp's 20 um, as the schematic gives them (168 um in 8 fingers
-and 1200 um in 60). Both have L = 0.5 um and share the gate-side edge of the diffusion and
-one gate band.
+M5's fingers are 19.6 um against Mp's 20 um, as the schematic gives them (196 um in 10
+fingers and 1200 um in 60). Both have L = 0.5 um and share the gate-side edge of the
+diffusion and one gate band.
 
 Wells, taps and guard rings
 ---------------------------
@@ -66,7 +99,8 @@ inside it that the vddo band taps along its far side, and a p-tap ring on vss ou
 Each of M5's two wells has an n-tap on either side of its fingers on vdd and lies 2.05 um
 from Mp's well. Mn and M6 sit in one p-tap ring on vss. The PMOS row has a vdd n-tap ring
 inside its well and the NMOS row a vss p-tap ring. Magic's full rules, which keep every
-diffusion within 15 um of a tap, pass.
+diffusion within 15 um of a tap, pass. Both resistors lie on the substrate outside every
+well, so their bodies are on vss, as the schematic has them.
 
 Metal for the output current
 ----------------------------
@@ -118,9 +152,10 @@ vias to its strips at 0.29 mA each, and the narrowest band, out over Mn, has 225
 Results
 -------
 
-The figures come from the drawn layout and its extraction (capacitance only), in the CI
-run of this revision (``signoff run signoff/ab_core.toml``, through ``.ci/run`` on a clean
-clone).
+The check rows come from the drawn layout of commit 762541d and its extraction (capacitance
+only), in one run of ``signoff run signoff/ab_core.toml --only drc,lvs,pex -j 1``. The THD
+rows come from the whole CI run of aad43cf, on the draw before the damping R-C, and were not
+rerun on this draw.
 
 .. list-table::
    :header-rows: 1
@@ -131,28 +166,34 @@ clone).
      - run
    * - KLayout DRC, one thread
      - no violation
-     - ``signoff run signoff/ab_core.toml``
+     - ``--only drc,lvs,pex`` at 762541d
    * - Magic DRC, full rules
      - no violation
      - same run
    * - LVS, Magic and netgen
-     - 23 devices on each side, circuits match uniquely
+     - 27 devices on each side after parallel ones merge, circuits match uniquely
      - same run
    * - area
-     - 7418 um2 (101.7 um by 72.9 um)
+     - 41437 um2 (203.5 um by 203.6 um)
      - same run, figure ab_core.area_um2
+   * - extracted wiring capacitance
+     - 4235 fF
+     - same run, figure ab_core.wiring_fF
    * - THD at ss_cold, 0.7 Vrms, 3.0 V
      - -74.0 dB
-     - same run, row thd_extracted
+     - CI run of aad43cf, row thd_extracted
    * - THD at ss_hot, 0.7 Vrms, 3.0 V
      - -73.2 dB
-     - same run, row thd_extracted
+     - same CI run, row thd_extracted
 
-Both THD runs place the extracted core (77 capacitors) in the whole channel, with every
-other block a schematic that the thd deck reads from circuits/; the core's configuration
-lists ab_core alone, and the other blocks are judged in the channel's configuration. Both
-meet the -60 dB row thd_extracted with 13 dB to spare. The largest extracted capacitances
-are 224 fF from out to vddo and 189 fF from vddo to vss. On the draw before M5 and M6 were
-widened, a schematic run at ss_cold gave THD within 0.01 dB of the extracted one; that
-comparison was not repeated on this draw. The channel's own configuration also simulates
-this extracted core in every row whose bench holds the op-amp (README, results).
+Before the R-C the area was 7418 um2 (101.7 um by 72.9 um), in the CI run of aad43cf. The
+three MIMs with their plates now take 30700 um2, three quarters of it. A strip about 29 um
+high between the top row and the a side's MIMs stays empty, because xclb beside the rows is
+taller than the rows. The extraction holds 99 capacitors. The largest are the 1.71 pF and
+0.86 pF across the MIMs, then 280 fF from ya to vss and 165 fF from zb to vss under the
+bottom plates, and 224 fF from out to vddo.
+
+Both THD runs of aad43cf placed its extracted core (77 capacitors) in the whole channel,
+with every other block a schematic that the thd deck reads from circuits/, and met the
+-60 dB row thd_extracted with 13 dB to spare. The channel's own configuration also simulates
+the extracted core in every row whose bench holds the op-amp (README, results).
