@@ -526,47 +526,41 @@ def drop(shapes, head, band):
 
 
 def passives(shapes, placed, trunk_x, spans, channel, core):
-    """The series R-C across each limiter: R beside the rows, the MIMs beside and above them."""
-    # RESISTOR ON B
-    # Right of the Mn row, between M6's drain band and Mn's gate band, which it taps.
-    width, length, node, tail_b = RESISTORS["xrlb"]
-    x1 = channel - RES_CLEAR
-    x0 = x1 - 2 * HEAD - length
-    assert x0 >= placed[0][0].shapes.box()[2] + RES_CLEAR, "xrlb does not fit beside the Mn row"
-    gate = band_span(placed, 0, node)
-    gap = [g for g in shapes.gaps("met2", x0, x1) if g[1] <= gate[0] + 1e-6][-1]
-    assert gap[1] - gap[0] >= width + 2 * PAD_CLEAR, "xrlb is too wide for its gap"
-    heads_b = resistor(shapes, x0, (gap[0] + gap[1]) / 2, width, length)
-    drop(shapes, heads_b[0], gate)
-    stack(shapes, *heads_b[1])
-    # RESISTOR ON A
-    # Right of M7 at the end of the PMOS row, below the NMOS row's bands; it taps the a band.
-    width, length, node, tail_a = RESISTORS["xrla"]
-    row = placed[2][0].shapes.box()
-    x0 = max(row[2], placed[3][0].shapes.box()[2]) + RES_CLEAR
-    x1 = x0 + 2 * HEAD + length
-    assert x1 <= channel - RES_CLEAR, "xrla does not fit left of the channel"
-    gap = [g for g in shapes.gaps("met2", x0, x1) if g[0] >= row[3] - 1e-6][0]
-    assert gap[1] - gap[0] >= width + 2 * PAD_CLEAR, "xrla is too wide for its gap"
-    heads_a = resistor(shapes, x0, (gap[0] + gap[1]) / 2, width, length)
-    drop(shapes, heads_a[0], band_span(placed, 2, node))
-    stack(shapes, *heads_a[1])
+    """The series R-C across each limiter: R beside it, the MIMs beside and above the rows."""
+    # RESISTORS
+    # Both sit in the strip between the PMOS row's bands and the NMOS row's, xrlb right of M8
+    # at the end of the NMOS row and xrla right of M7 at the end of the PMOS row. Each taps
+    # its node's band with met1 and climbs to met4 at its other head.
+    pmos, nmos = placed[2][0].shapes.box(), placed[3][0].shapes.box()
+    heads, end = {}, nmos[2]
+    for name, start, row in (("xrlb", nmos[2], 3), ("xrla", pmos[2], 2)):
+        width, length, node, tail = RESISTORS[name]
+        x0 = max(start, end) + RES_CLEAR
+        x1 = x0 + 2 * HEAD + length
+        assert x1 <= channel - RES_CLEAR, f"{name} does not fit left of the channel"
+        gap = [(max(g[0], pmos[3]), g[1]) for g in shapes.gaps("met2", x0, x1) if g[1] > pmos[3]][0]
+        assert gap[1] - gap[0] >= width + 2 * PAD_CLEAR, f"{name} is too wide for its gap"
+        near, far = resistor(shapes, x0, (gap[0] + gap[1]) / 2, width, length)
+        drop(shapes, near, band_span(placed, row, node))
+        stack(shapes, *far)
+        heads[tail], end = far, x1
+    tail_a, tail_b = RESISTORS["xrla"][3], RESISTORS["xrlb"][3]
     # CAPACITORS
-    # The units of one side share their plates. The b side stands in a column right of the
-    # channel from the core's bottom; the a side is a row above both, its last unit over b's.
-    side_b = [c for c in CAPACITORS.values() if c[2] == tail_b]
+    # The units of one side share their plates. The a side stands in a column right of the
+    # channel from the core's bottom; the b side is a row above the rows, ending left of it.
     side_a = [c for c in CAPACITORS.values() if c[2] == tail_a]
+    side_b = [c for c in CAPACITORS.values() if c[2] == tail_b]
     column = max(trunk_x.values()) + TRUNK + PLATE_GAP + PLATE_OVER
-    units = {tail_b: [], tail_a: []}
+    units = {tail_a: [], tail_b: []}
     y = core[1] + PLATE_OVER
-    for w, l, top, bottom in side_b:
-        units[tail_b].append(mim(shapes, column, y, w, l))
-        y += l + 2 * PLATE_OVER + PLATE_GAP
-    x = column + max(c[0] for c in side_b)
-    y = max(y, core[3] + PLATE_GAP + PLATE_OVER)
     for w, l, top, bottom in side_a:
-        units[tail_a].append(mim(shapes, x - w, y, w, l))
-        x -= w + PLATE_GAP
+        units[tail_a].append(mim(shapes, column, y, w, l))
+        y += l + 2 * PLATE_OVER + PLATE_GAP
+    x = column - 2 * PLATE_OVER - PLATE_GAP
+    y = core[3] + PLATE_GAP + PLATE_OVER
+    for w, l, top, bottom in side_b:
+        units[tail_b].append(mim(shapes, x - w, y, w, l))
+        x -= w + 2 * PLATE_OVER + PLATE_GAP
     plates = {}
     for tail, boxes in units.items():
         x0, y0 = min(b[0] for b in boxes), min(b[1] for b in boxes)
@@ -574,28 +568,30 @@ def passives(shapes, placed, trunk_x, spans, channel, core):
         shapes.rect("met4", x0, y0, x1, y1)
         plates[tail] = (x0, y0, x1, y1)
     # BOTTOM PLATES
-    # The a side's plate reaches over the ya trunk, which rises into it.
+    # M7's ya band runs on under the trunks to a via2 column in the a side's plate margin.
     ya = side_a[0][3]
-    x0, y0, x1, y1 = plates[tail_b]
-    shapes.rect("met3", x0 - PLATE_OVER, y0 - PLATE_OVER, x1 + PLATE_OVER, y1 + PLATE_OVER)
+    band = band_span(placed, 2, ya)
     x0, y0, x1, y1 = plates[tail_a]
-    left = min(x0 - PLATE_OVER, trunk_x[ya] - PLATE_OVER)
-    right = max(x1 + PLATE_OVER, trunk_x[ya] + TRUNK + PLATE_OVER)
-    shapes.rect("met3", left, y0 - PLATE_OVER, right, y1 + PLATE_OVER)
-    shapes.rect("met3", trunk_x[ya], max(spans[ya]), trunk_x[ya] + TRUNK, y0 - PLATE_OVER / 2)
-    # M6's drain band runs on under the trunks to a via2 column in the plate's margin.
+    shapes.rect("met3", x0 - PLATE_OVER, y0 - PLATE_OVER, x1 + PLATE_OVER, y1 + PLATE_OVER)
+    shapes.rect("met2", trunk_x[ya], band[0], x0, band[1])
+    low, high = max(y0, band[0] - 4.0), min(y1, band[1] + 4.0)
+    shapes.rect("met2", x0 - PLATE_OVER, low, x0, high)
+    shapes.cuts("via2", x0 - PLATE_OVER + 0.15, low + 0.1, x0 - 0.15, high - 0.1, VIA2, VIA2_PITCH)
+    # the b side's plate reaches over the zb trunk, which rises into it
     zb = side_b[0][3]
-    band = band_span(placed, 0, zb)
     x0, y0, x1, y1 = plates[tail_b]
-    shapes.rect("met2", trunk_x[zb], band[0], x0, band[1])
-    shapes.rect("met2", x0 - PLATE_OVER, y0, x0, band[1])
-    shapes.cuts("via2", x0 - PLATE_OVER + 0.15, y0, x0 - 0.15, band[1] - 0.1, VIA2, VIA2_PITCH)
+    left = min(x0 - PLATE_OVER, trunk_x[zb] - PLATE_OVER)
+    right = max(x1 + PLATE_OVER, trunk_x[zb] + TRUNK + PLATE_OVER)
+    shapes.rect("met3", left, y0 - PLATE_OVER, right, y1 + PLATE_OVER)
+    shapes.rect("met3", trunk_x[zb], max(spans[zb]), trunk_x[zb] + TRUNK, y0 - PLATE_OVER / 2)
     # TOP PLATES
-    # la and lb on met4 from the resistors' heads
-    x0, y0, x1, y1 = heads_b[1]
-    shapes.rect("met4", x0, y0, plates[tail_b][0] + 1.0, y1)
-    x0, y0, x1, y1 = heads_a[1]
+    # la runs right over the channel and lb up, each on met4 and turning onto its plate
+    x0, y0, x1, y1 = heads[tail_a]
     plate = plates[tail_a]
+    shapes.rect("met4", x0, y0, plate[0] + 1.0, y1)
+    shapes.rect("met4", plate[0], min(y0, plate[1]), plate[0] + 1.0, max(y1, plate[1] + 1.0))
+    x0, y0, x1, y1 = heads[tail_b]
+    plate = plates[tail_b]
     shapes.rect("met4", x0, y0, x1, plate[1] + 1.0)
     shapes.rect("met4", min(x0, plate[0]), plate[1], max(x1, plate[0] + 1.0), plate[1] + 1.0)
 
