@@ -24,9 +24,9 @@ capacitors of the damping R-C beside and above them.
 - Then the PMOS row of the gain stage and bias (M3 and M4 as a pair, xq1, xq2, xb1 and M7)
   in one vdd well with its own n-tap ring.
 - At the top, the NMOS row (M1 and M2 as a pair, xqn, xq3, xb2 and M8) in a substrate ring.
-- Right of the channel, from the core's bottom, the b side's 20 pF MIM (xclb).
-- Above all of it, the a side's two 20 pF MIMs (xcla1 and xcla2) in one row on a shared
-  plate, the right one over xclb.
+- Right of the channel, from the core's bottom, the a side's two 20 pF MIMs (xcla1 and xcla2)
+  in one column on a shared plate, beside the rows and above the channel.
+- Above the NMOS row, the b side's 20 pF MIM (xclb), left of that column.
 
 Every source, drain and gate reaches a horizontal met2 band over its row, and each band runs
 right to a vertical met3 trunk of its net in the channel. The eleven trunks are 0.8 um wide
@@ -38,15 +38,17 @@ Damping R-C
 -----------
 
 Each limiter (M7 from a to ya, M8 from b to zb) has a series R-C across it. The resistors
-are res_high_po of W 2.85 um and L 3.1 um, and each sits where the band of its node passes.
+are res_high_po of W 2.85 um and L 3.1 um. Both sit beside their limiter in the free strip
+between the PMOS row's bands and the NMOS row's, where the bands of a and b pass.
 
-- xrla sits right of M7 at the end of the PMOS row, in the free strip under the NMOS row's
-  bands. Its a head drops on met1 to the PMOS row's a band.
-- xrlb sits right of the Mn row, between M6's drain band and Mn's gate band. Its b head
-  rises on met1 to that gate band.
-- The other head of each climbs to met4, which runs as la or lb to the top plates.
-- M6's zb band runs on under the trunks to a column of via2 in the margin of xclb's bottom
-  plate. The ya trunk rises out of the channel into the a side's plate.
+- xrlb sits right of M8 at the end of the NMOS row. Its b head rises on met1 to the NMOS
+  row's b band.
+- xrla sits right of M7 at the end of the PMOS row. Its a head drops on met1 to the PMOS
+  row's a band.
+- The other head of each climbs to met4. la runs right over the channel to the a side's
+  top plate, and lb up to xclb's.
+- M7's ya band runs on under the trunks to a column of via2 in the margin of the a side's
+  bottom plate. The zb trunk rises out of the channel into xclb's plate.
 
 The top plate (capm under met4, with via3 over all of it) is each MIM's first end and the
 met3 bottom plate, 0.6 um beyond capm, its second, so the bottom plates load the low
@@ -54,12 +56,12 @@ impedance nodes ya and zb. No trunk runs under a plate, and every other met3 sta
 1.2 um from a bottom plate.
 
 Magic extracts a resistor's l as the length of its marker (66/13), so we draw the marker at
-exactly the schematic's L with one 2.0 um contact slot across each head. For this width Magic
-names the kit's fixed-width model sky130_fd_pr__res_high_po_2p85, which LVS matches to the
-schematic's res_high_po at W 2.85 um and L 3.1 um. A MIM's W and L are those of its capm.
-The extraction also holds 1.71 pF from la to ya and 0.86 pF from lb to zb beside the MIMs,
+exactly the schematic's L with a row of 2.0 um contact slots in each head. For this width
+Magic names the kit's fixed-width model sky130_fd_pr__res_high_po_2p85, which LVS matches to
+the schematic's res_high_po at W 2.85 um and L 3.1 um. A MIM's W and L are those of its capm.
+The extraction also holds 1.72 pF from la to ya and 0.85 pF from lb to zb beside the MIMs,
 about 4% of their value. That is Magic's met4 to met3 overlap capacitance over the capm's
-area, and it stays the same with a via3 pitch ten times coarser.
+area, and a trial extraction with a via3 pitch ten times coarser gave the same.
 
 Matching
 --------
@@ -152,7 +154,7 @@ vias to its strips at 0.29 mA each, and the narrowest band, out over Mn, has 225
 Results
 -------
 
-The check rows come from the drawn layout of commit 762541d and its extraction (capacitance
+The check rows come from the drawn layout of commit cb1f596 and its extraction (capacitance
 only), in one run of ``signoff run signoff/ab_core.toml --only drc,lvs,pex -j 1``. The THD
 rows come from the whole CI run of aad43cf, on the draw before the damping R-C, and were not
 rerun on this draw.
@@ -166,7 +168,7 @@ rerun on this draw.
      - run
    * - KLayout DRC, one thread
      - no violation
-     - ``--only drc,lvs,pex`` at 762541d
+     - ``--only drc,lvs,pex`` at cb1f596
    * - Magic DRC, full rules
      - no violation
      - same run
@@ -174,10 +176,10 @@ rerun on this draw.
      - 27 devices on each side after parallel ones merge, circuits match uniquely
      - same run
    * - area
-     - 41437 um2 (203.5 um by 203.6 um)
+     - 41453 um2 (203.6 um by 203.6 um)
      - same run, figure ab_core.area_um2
    * - extracted wiring capacitance
-     - 4235 fF
+     - 4245 fF
      - same run, figure ab_core.wiring_fF
    * - THD at ss_cold, 0.7 Vrms, 3.0 V
      - -74.0 dB
@@ -187,11 +189,11 @@ rerun on this draw.
      - same CI run, row thd_extracted
 
 Before the R-C the area was 7418 um2 (101.7 um by 72.9 um), in the CI run of aad43cf. The
-three MIMs with their plates now take 30700 um2, three quarters of it. A strip about 29 um
-high between the top row and the a side's MIMs stays empty, because xclb beside the rows is
-taller than the rows. The extraction holds 99 capacitors. The largest are the 1.71 pF and
-0.86 pF across the MIMs, then 280 fF from ya to vss and 165 fF from zb to vss under the
-bottom plates, and 224 fF from out to vddo.
+three MIMs with their plates now take 30800 um2, three quarters of it. A strip about 28 um
+high above xclb stays empty, because the a side's column is taller than the rows and xclb
+together. The extraction holds 101 capacitors. The largest are the 1.72 pF and 0.85 pF
+across the MIMs, then 279 fF from ya to vss and 163 fF from zb to vss under the bottom
+plates, and 224 fF from out to vddo.
 
 Both THD runs of aad43cf placed its extracted core (77 capacitors) in the whole channel,
 with every other block a schematic that the thd deck reads from circuits/, and met the
