@@ -49,10 +49,26 @@ rhp3 hp3 0 79.58
 
 .options method=trap
 .control
-save hp3
+save hp3 out com
 tran 2n 120u 0 2n
 meas tran hf_pp pp v(hp3) from=20u to=120u
 let tone_hf_mv = hf_pp * 1e3
 echo "tone_hf_mv = $&tone_hf_mv"
+
+* AWAY FROM THE HANDOVER
+* The same probe outside 5 us either side of each zero crossing of out - com, where the
+* output current passes from one device to the other.
+let vdiff = v(out) - v(com)
+meas tran first_zero when vdiff=0 cross=1 from=20u
+meas tran second_zero when vdiff=0 cross=2 from=20u
+let edge1 = first_zero - 5u
+let edge2 = first_zero + 5u
+let edge3 = second_zero - 5u
+let edge4 = second_zero + 5u
+meas tran away1 pp v(hp3) from=20u to=$&edge1
+meas tran away2 pp v(hp3) from=$&edge2 to=$&edge3
+meas tran away3 pp v(hp3) from=$&edge4 to=120u
+let tone_hf_away_mv = max(max(away1, away2), away3) * 1e3
+echo "tone_hf_away_mv = $&tone_hf_away_mv"
 .endc
 .end

@@ -52,8 +52,7 @@ RESISTORS = {
     "xrlb": (2.85, 3.1, "b", "lb"),
 }
 CAPACITORS = {
-    "xcla1": (100, 100, "la", "ya"),
-    "xcla2": (100, 100, "la", "ya"),
+    "xcla": (100, 150, "la", "ya"),
     "xclb": (100, 100, "lb", "zb"),
 }
 
