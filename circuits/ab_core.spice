@@ -18,10 +18,16 @@ xm4 b ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=12 ad=6.96 as=8.12 
 * ADAPTIVE LOADS
 * Cascoded diodes that mirror into Mp and Mn at quiescence and limit near four times aI,
 * so that at large signal node A or B leaves the diode and swings to drive the output device.
+* Once a limiter cuts in, its gate node keeps only its own capacitance while the output
+* device's transconductance grows with the current, and the inner Miller loop rings near
+* 44 MHz from 4 mA up. The R and C across each limiter hold that node's impedance near
+* 500 ohm above a few MHz then, since ya or zb sits at the rail through M5 or M6 in triode.
+* While the diode is in use the limiter is closed and they only bypass it, so the
+* quiescent loop keeps its margin. No DC flows in them.
 xm5 ya a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=196 l=0.5 nf=10 ad=28.4 as=34.1 pd=199 ps=239 $ aI = 20 uA, 1/6.1 of Mp for 300 uA at tt with its lower drain voltage, 500 uA at ff_hot
 xm7 a vb1 ya vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limiter, strong inversion, passes about 4 aI
 xrla a la vss sky130_fd_pr__res_high_po w=2.85 l=3.1 $ limiter bypass, 500 ohm
-xcla la ya sky130_fd_pr__cap_mim_m3_1 w=100 l=150 $ 30 pF, bottom plate on ya
+xcla la ya sky130_fd_pr__cap_mim_m3_1 w=100 l=150 $ 30 pF, Mp's larger gate needs more, bottom plate on ya
 xm6 zb b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=9.4 as=14.2 pd=71 ps=102 $ aI = 20 uA, 1/6.5 of Mn for 300 uA at tt
 xm8 b vb2 zb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limiter, strong inversion, passes about 4 aI
 xrlb b lb vss sky130_fd_pr__res_high_po w=2.85 l=3.1 $ limiter bypass, 500 ohm

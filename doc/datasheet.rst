@@ -642,8 +642,9 @@ the run without mismatch): code 63, offset -0.36 mV after calibration, gain 0.03
 Area
 ----
 
-Only ab_core is drawn: 7418 um2 (101.7 um by 72.9 um) by its bounding box, in
-``signoff run signoff/ab_core.toml``. cal_ctrl, placed and routed by the OpenROAD flow on
+Only ab_core is drawn: 35696 um2 (203.6 um by 175.3 um) by its bounding box, in
+``signoff run signoff/ab_core.toml --only drc,lvs`` on the layout of this revision. Its
+two limiter bypass MIMs (30 and 20 pF) take 25000 um2 of it. cal_ctrl, placed and routed by the OpenROAD flow on
 sky130_fd_sc_hd (``signoff sim signoff/smidgenull.toml flow``), has 200 logic cells of
 2200 um2 and 77 tap cells in a 6277 um2 core. The other blocks are not drawn. Their device areas below
 are summed from the schematics by tools/block_area.py (MOS gate area w times l, MIM and
@@ -668,13 +669,13 @@ MIM, 0.68 mm2 for 1350 pF, dominates the macro.
    * - ota_rr
      - 2
      - 1702
-     - 12296
-     - 972
+     - 12415
+     - 975
    * - ab_core
      - 2
      - 1222
-     - 0
-     - 0
+     - 25000
+     - 18
    * - zobel
      - 2
      - 0

@@ -420,3 +420,155 @@ built; each covering run below is to be made with it.
      - low
      - Known-answer cases in the model's tests (c = 10.5 gives 10, c = 10.99 gives 11).
      - tests of the model.
+
+Fourth round: stability at every output current
+------------------------------------------------
+
+Both op-amps oscillated near 44 MHz once their output carried 4 mA or more (Design
+failures, entry 49). The plan's fourth revision added gate damping in ab_core and stability
+rows across the output current, and its review found the cases below. The damping that the
+plan named, a series R and C from A to vddo and from B to vsso, was not built: it cost the
+outer loop its margin with light loads (Design failures, entries 50 and 51). A series R and
+C across each limiter was built instead, after a review of its own (next section). The
+figures in the last column come from the runs named there, with the drawn ab_core extracted
+and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - DR23
+     - out and com oscillate near 44 MHz with 4 mA or more in the load, and a 0.1 Vrms tone
+       carries 83 mV above 2 MHz. pm and ring_32 tested zero current only, and the thd
+       bench's 0.1 us gear steps damp 44 MHz.
+     - high
+     - 500 ohm and 30 pF across M7 (A to ya), 500 ohm and 20 pF across M8 (B to zb), in
+       both op-amps, drawn in the core; Cc 3.24 pF and Rz 1.5 kohm in ota_rr.
+     - pm_load_channel, pm_load_common, gm_load_channel, gm_load_common, pm_inner,
+       gm_inner, ring_load, ring_load_before, tone_hf and tone_hf_0v7 at every corner
+       (RESULTS_DR23).
+   * - DR24
+     - The output probe leaves the inner Miller loop closed, so an unstable inner loop can
+       read 50 deg in pm_load while the circuit rings.
+     - high
+     - The inner bench opens the Miller loop at the far end of Rz (ota_rr's out port, which
+       reaches only Rz) on the op-amp alone, its outer loop closed at DC through 1 kH.
+       The stab and tone_hf transients use 2 ns steps and trapezoidal integration.
+     - pm_inner and gm_inner at every corner and current; they read -17 to -3.8 deg at tt
+       with 4 and 30 mA on the core before the change (``signoff sim
+       signoff/smidgenull.toml inner --corner tt`` on the extracted core of 4b0e622 with
+       this revision's benches). The planted fault bypass_resistor_narrow (the A side's
+       resistor at the narrowest standard width, about 4 kohm) takes pm_inner to -7.1 to
+       -0.8 deg at 45 mA.
+   * - DR25
+     - The short bench's stability figure looked at out - com, which a 0.1 ohm short
+       hides, across the release edge.
+     - high
+     - v(out) and v(com) through the probe inside the held halves of the short, with 2 ns
+       steps there.
+     - Not built: it belongs to the output current limit, which this core does not have
+       yet (signoff/pending, short_limit).
+   * - DR26
+     - The rows stopped at 30 mA, while the output carries up to 45 mA unclipped.
+     - medium
+     - Currents of 0, 1, 4, 10, 30 and 45 mA each way, and 2 mA, where the outer loop's
+       margin is least (Design failures, entry 53).
+     - The rows of DR23 at every corner.
+   * - DR27
+     - The damping could cost the main loop at zero current more than the 4.9 deg that
+       pm_cable_channel had to spare at ff_hot.
+     - medium
+     - Sized first with ideal parts against every zero-current pm row. The planned R-C to
+       the rails cost 50 deg (entry 50); the bypass across the limiters with the new Cc
+       and Rz costs none at 300 pF alone (RESULTS_DR27).
+     - pm rows at every corner and load before (CI run of 9cd351f) and after
+       (RESULTS_CI).
+   * - DR28
+     - The new rows cost far more CPU time than the plan counted, and the lever of a
+       cheaper operating point was not tried.
+     - medium
+     - Each new row budgeted as runs times measured seconds (Design benches, CPU time of
+       the stability rows). The operating point was studied: each pm run spends most of its
+       time in four operating points, each about 30000 Newton iterations of true gmin
+       stepping; itl2 of 100 cuts that five to ten times but moves or loses the operating
+       point at ss_cold and flips the idle comparator's latch, so it was not taken.
+     - CI wall and CPU time in signoff/pending (ci_wall_time) and in Design benches.
+
+Review of the limiter bypass
+----------------------------
+
+The damping that was built differs from the plan's, so it had a review of its own. A reader
+with no part in it read the specification and a two-page note of the change (what the plan
+had, why it was not built, the bypass across each limiter, Cc and Rz, the new rows), and
+worked cases by hand and with small numpy calculations, reading the kit's resistor,
+capacitor and corner model files but no netlist, bench or document of the project, and
+running no circuit simulation. The note's figures were those of an earlier sizing (40 pF on
+A's side). Each case below names what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - LB1
+     - The outer loop's worst margin, 51 deg near 1 to 2 mA from ideal parts at three
+       corners, could fall under 50 deg with the kit's passives at their corners (cap low
+       takes Cc from 3.24 to 2.88 pF) or between the listed currents, since the handover
+       lies at four times the quiescent current (0.6 to 2.4 mA).
+     - high
+     - The locked corners already pair the passives with the process (ff_hot has res and
+       cap low, ss_cold and ss_hot high), so every row runs there. 2 mA was added to every
+       current list. The sweep from 0.5 to 3 mA in 0.5 mA steps on the schematic at the
+       four corners (outside CI) found nothing lower than at 1 and 2 mA. The crossing of
+       passives against transistors (ff with cap high, ss with cap low) was not run.
+     - pm_load_channel and pm_load_common at every corner (RESULTS_LB1).
+   * - LB2
+     - A 300 ohm headphone spends its whole swing near the handover, and no row combined a
+       light load with a load current.
+     - medium
+     - Rows at 300 ohm and 200 pF with 1 and 2 mA each way. The schematic sweep at 0.5, 1,
+       2 and 3 mA at four corners gave its least margin at 1 mA (50.65 deg, tt). The gain
+       margin with 300 ohm is 6 to 10 dB at zero current and was so before this change
+       (6.2 dB at ff_hot in the CI run of 9cd351f); no row holds a gain margin with light
+       loads.
+     - pm_load_300_channel and pm_load_300_common at every corner (RESULTS_LB2).
+   * - LB3
+     - The new rows cost 52 to 207 CPU minutes.
+     - medium
+     - Measured and kept in Design benches. The operating point, not the model loading,
+       is most of each run, so one process a corner that steps the current would save
+       little.
+     - CI wall and CPU time (signoff/pending, ci_wall_time).
+   * - LB4
+     - A MIM's bottom plate (about 0.17 pF to the substrate a unit) on A or B would add to
+       the node being damped.
+     - low
+     - Each bottom plate is on ya or zb, which the capacitor ties to the resistor's end at
+       every frequency that matters. The extracted core carries the plates' capacitance.
+     - The rows of DR23 on the extracted core.
+   * - LB5
+     - ring_load can show an oscillation only, since any decaying ring is under 1 mV
+       1.5 us after its kick.
+     - low
+     - None needed. The margin rows hold the margin, and the row's own comment says so.
+     - pm_inner and pm_load.
+
+The reader also checked and found sound: the damping resistor (488 ohm from the kit's model)
+and its spread over the corners, so the network stays resistive at the ring's frequency at
+every corner; the network's invisibility in the audio band (398 kohm at 10 kHz against the
+diode's 1.7 kohm); its noise (negligible); mismatch (no DC flows); the charge each half cycle
+of a tone (a few microamps); recovery from clipping (0.35 to 0.5 us, only in clipping); the
+common output, which carries the opposite current; and the 0.67 dB of loop gain that the
+larger Cc costs. It could not check the THD margin, the headroom for 45 mA at 2.7 V,
+whether trapezoidal integration makes tone_hf fail falsely, or the layout. Those are
+covered by the thd rows at every corner, the tone_hf floor check (Design benches) and DRC
+and LVS of the drawn core.

@@ -25,8 +25,8 @@ searches.
 | block | file | what it is |
 |---|---|---|
 | bias_gm | circuits/bias_gm.spice | constant-gm beta multiplier on res_high_po with start-up, three 10 uA sinks |
-| ota_rr | circuits/ota_rr.spice | NMOS and PMOS input pairs, folded cascode, driver with a gain of 17 in the audio band and five above 500 kHz, Cc and Rz |
-| ab_core | circuits/ab_core.spice, layout/ab_core.py | M1 to M8 adaptive-load buffer (a = 0.25), Mp and Mn, MOS only, drawn; no output current limit yet (doc/current_limit.rst) |
+| ota_rr | circuits/ota_rr.spice | NMOS and PMOS input pairs, folded cascode, driver with a gain of 17 in the audio band and five above 500 kHz, Cc (3.24 pF) and Rz (1.5 kohm) |
+| ab_core | circuits/ab_core.spice, layout/ab_core.py | M1 to M8 adaptive-load buffer (a = 0.25), Mp and Mn, a series R and C across each limiter that damps the output device's gate once the limiter cuts in, drawn; no output current limit yet (doc/current_limit.rst) |
 | zobel | circuits/zobel.spice | 8 ohm and 200 pF from each op-amp's output to vsso |
 | lpf_rc | circuits/lpf_rc.spice | R1 C1 pole and multiple-feedback biquad, 1350 pF of MIM |
 | vmid | circuits/vmid.spice | two PMOS diodes in their own wells and an RC filter |
