@@ -168,9 +168,9 @@ and there the node voltages agree with ``itl2=1000`` within 5e-8 V (pm at tt) an
 
 - stab at ss_cold with 32 ohm: true gmin stepping completes with ``itl2=1000`` and fails
   with 100, 200 and 400, so the run falls back to the transient OP.
-- pm at ss_cold with the load open: both settings end in the transient OP, but their points
-  are 1 mV apart on the key nodes and 6.7 mV on zb, since the pseudo-transient starts from
-  wherever gmin stepping gave up.
+- pm at ss_cold with the load open, and with 300 pF alone: both settings end in the
+  transient OP, but their points are 1.0 and 0.4 mV apart on the key nodes (6.7 and 2.1 mV
+  inside ab_core), since the pseudo-transient starts from wherever gmin stepping gave up.
 - ac and noise at ff_hot and ss_cold: the idle comparator's latch (xdut.xcmp.stateb) ends
   in the opposite state, which moves out and com by 14 uV at ff_hot and 1.4 mV at ss_cold.
 
@@ -180,4 +180,68 @@ the latch should start from a defined state, and ss_cold should not need the tra
 Length of the thd record
 ------------------------
 
-The thd bench runs 600 us and tools/thd.py reads its last four periods.
+The thd bench runs 600 us and tools/thd.py reads its last four periods. Its OP costs more
+than its record: at tt, 3.3 V and 0.7 Vrms the OP took about 80 s (33,820 iterations, dynamic
+gmin stepping) and a 1000 us record 104 s. Copies of the two tt run folders with the
+transient's end moved, everything else as the bench has it, gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - record (us)
+     - THD (dB)
+     - H2 (dB)
+     - H3 (dB)
+     - transient (s)
+   * - tt, 3.3 V, 0.01 Vrms
+     - 500
+     - -96.154
+     - -96.29
+     - -111.37
+     - 33
+   * - tt, 3.3 V, 0.01 Vrms
+     - 600 (bench)
+     - -96.186
+     - -96.33
+     - -111.15
+     - not timed
+   * - tt, 3.3 V, 0.01 Vrms
+     - 1000
+     - -96.186
+     - -96.33
+     - -111.15
+     - 62
+   * - tt, 3.3 V, 0.7 Vrms
+     - 500
+     - -85.439
+     - -118.13
+     - -88.90
+     - 57
+   * - tt, 3.3 V, 0.7 Vrms
+     - 600 (bench)
+     - -85.441
+     - -117.74
+     - -88.88
+     - not timed
+   * - tt, 3.3 V, 0.7 Vrms
+     - 1000
+     - -85.441
+     - -117.74
+     - -88.88
+     - 104
+
+The 600 us record already reads the same as one of 1000 us to 0.001 dB, and 500 us reads
+within 0.03 dB at 0.01 Vrms and 0.002 dB at 0.7 Vrms. A 500 us record would save about 6 to
+11 s of a run of 115 to 145 s.
+ss_hot was not run, so the record stays at 600 us.
+
+Open work
+---------
+
+- Make the OP of the DC benches converge without gmin stepping, or with far fewer
+  iterations, at its causes: the bias_gm start-up loop, the idle comparator's latch, and
+  the ss_cold points that need the transient OP. That is where pm, ac, noise, trim, stab and
+  thd spend most of their time.
+- Not measured here: full runs of iq, top and short, thd away from tt, and the command
+  benches.
