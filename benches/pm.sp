@@ -41,10 +41,18 @@ cload out com {cload}
 iload out com dc {iload}
 
 * DC PATH FOR THE OPERATING POINT
-* ngspice finds no operating point at ss_cold once the load is 300 ohm or open, so 50 ohm
-* through 1 kH holds out and com together at DC and is open from 100 Hz up.
-rdc out ndc 50
+* With the jack open ngspice finds no operating point at ss_cold, so 50 ohm through 1 kH
+* holds out and com together at DC and is open from 100 Hz up. Where the operating point
+* falls back to ngspice's transient, the inductor keeps whatever current gmin stepping left
+* in it (5 mA at ss_cold with 45 mA), so with a resistive load the path is cut.
+rdc out ndc {rload > 1k ? 50 : 1e12}
 ldc ndc com 1000
+
+* OPERATING POINT
+* Each ac analysis finds the operating point again. With the configuration's itl2 of 1000
+* true gmin stepping takes about 30000 iterations a time; with 100 a tenth of that, to the
+* same figures at ss_cold and ff_hot for every load and current tried.
+.options itl2=100
 
 * Middlebrook double injection, one loop at a time: voltage run, then current run.
 .control

@@ -38,9 +38,10 @@ cload out com {cload+1f}
 iload out com dc {iload}
 
 * DC PATH FOR THE OPERATING POINT
-* Like the pm bench, 32 ohm through 1 kH holds out and com together at DC, so that ngspice
-* finds the operating point at ss_cold, and carries a constant current over the window.
-rdc out ndc 32
+* Like the pm bench, 32 ohm through 1 kH holds out and com together at DC with the jack
+* open, so that ngspice finds the operating point at ss_cold, and carries a constant current
+* over the window. With a resistive load the path is cut, as in the pm bench.
+rdc out ndc {rload > 1k ? 32 : 1e12}
 ldc ndc com 1000
 
 * KICKS

@@ -5,8 +5,8 @@ The op-amp is a two-stage Miller design. The folded-cascode first stage drives t
 high-impedance node o1. From o1 the PMOS common source xmd drives the diode-and-sink
 node drv, M1 and M2 copy drv into the adaptive loads at A and B, and the adaptive loads
 mirror into Mp and Mn. Everything from o1 to out is the second stage, with one
-transconductance Gm2 from o1 to the output current. Cc (3.0 pF) in series with Rz (about
-1 kohm) runs from out back to o1. A Zobel leaf (8 ohm in series with 200 pF, to vsso)
+transconductance Gm2 from o1 to the output current. Cc (3.24 pF) in series with Rz (about
+1.5 kohm) runs from out back to o1. A Zobel leaf (8 ohm in series with 200 pF, to vsso)
 sits on each op-amp's output, outside the drawn core.
 
 Design
@@ -605,11 +605,66 @@ body effect above vdd minus xmd's gate voltage, which is above vdd at 2.7 V and 
 so the bias source fell into triode and o1 still fell to 1.36 V. It gave 1.94 mA at tt,
 2.7 V, 0.9 Vrms and 3.20 mA at 3.6 V, 1.4 Vrms (scratch decks from the thd run folder).
 
+Stability at every output current
+---------------------------------
+
+Once the output carries a few milliamps, one output device turns off and the other's
+limiter cuts in (M7 for A, M8 for B), so that gate node leaves its diode and keeps only its
+own capacitance. The second stage's transconductance above 10 MHz then grows with Mp's or
+Mn's, many times over its quiescent value, and the inner Miller loop crossed over past its
+poles: both op-amps rang near 44 MHz from 4 mA up (Design failures, entry 49). A series R
+and C across each limiter now holds the free node's impedance:
+
+- A: 500 ohm (res_high_po, w 2.85, l 3.1) with 30 pF (cap_mim_m3_1, 100 by 150 um) from A
+  to ya. B: 500 ohm with 20 pF from B to zb. A needs more because Mp's gate is larger.
+- Once the limiter cuts in, M5 (or M6) is in triode and ya (or zb) sits at its rail, so the
+  network damps the node to the rail exactly when it is free.
+- While the diode is in use the limiter is closed and the network only bypasses it, so the
+  quiescent loop keeps most of its margin. The series R-C to the rails that the plan named
+  costs the outer loop with light loads 50 deg at zero current (entry 50).
+- No DC flows in the network, so the swing of A and B, the output drive, the quiescent
+  current and the offset do not move.
+
+The bypass still costs the quiescent outer loop some margin with light loads (entry 52),
+which Cc of 3.24 pF (3.0 before) and Rz of 1.5 kohm (0.97 kohm before) win back. The loop
+gain at 30 kHz falls by 0.67 dB, to 28.1 dB at ss_cold (pm bench, zero current, schematic).
+
+Rows hold the result at every corner with a DC current from out into com of 0, 1, 1.5, 4,
+10, 30 and 45 mA each way, which loads the channel and the common output at opposite
+currents: the outer loops by double injection at each output (pm_load_channel,
+pm_load_common and their gain margins), 300 ohm with 1.5 mA, the inner loop opened at
+the far end of Rz on the op-amp alone (pm_inner, gm_inner), a kick with 2 ns steps
+(ring_load) and a tone (tone_hf). The inner bench is the op-amp with its bias and trim DAC,
+its outer loop closed through 1 kH at DC only, 32 ohm and 200 pF to a mid-supply source.
+The margins read by tools/margins.py are the least over every 0 dB crossing and every
+crossing of -180 deg in 100 Hz to 1 GHz.
+
+INNER_TABLE
+
+OUTER_TABLE
+
+The outer loop's margin is least just past the handover, near 1 to 2 mA (1.5 mA in a
+sweep in 0.5 mA steps), where a gate
+node has just left its diode while its output device's transconductance is still small
+(entry 53). The inner loop's margin is least at 45 mA sourcing, where Mp's transconductance
+is largest.
+
+The tone bench shows what the rows cannot: during a 10 kHz tone the output current passes
+from one device to the other twice a period, and each time the gate node that turns off
+falls by about 0.9 V while its bypass capacitor must move its charge through a limiter and
+mirror device that are nearly off. out - com carries a short burst above 2 MHz there, up to
+TONE_WORST at the slow corners, which misses tone_hf's 1 mV (entry 54). Away from the
+crossings the same runs read TONE_AWAY, so it is the handover's burst, not a ring.
+
 Open after this revision
 ------------------------
 
-- Cables above 300 pF between out and com are outside what the op-amp holds: 54.9 deg
+- tone_hf and tone_hf_0v7 miss 1 mV at the slow corners with the handover's burst (entry
+  54), and stay in signoff/pending.
+- Cables above 300 pF between out and com are outside what the op-amp holds: CABLE_NOW
   with 300 pF alone at ff_hot (row pm_cable_channel). 46 deg with 400 pF and 14 deg with
   1 nF were measured with the 1:3 driver and not rerun.
-- The inner Miller loop keeps 30 deg at ff_hot with the jack open (Audio-band gain of the
-  driver). No row holds that figure; the stab rows judge the ring after a kick instead.
+- The gain margin of the channel's outer loop with light loads is 5 to 10 dB at zero current
+  (LIGHT_GM); no row holds a gain margin there.
+- The inner loop measured in place, with the outer loop closed (Audio-band gain of the
+  driver), is a different figure from pm_inner and was not rerun.

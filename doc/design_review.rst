@@ -476,8 +476,8 @@ and the other blocks on their schematics.
    * - DR26
      - The rows stopped at 30 mA, while the output carries up to 45 mA unclipped.
      - medium
-     - Currents of 0, 1, 4, 10, 30 and 45 mA each way, and 2 mA, where the outer loop's
-       margin is least (Design failures, entry 53).
+     - Currents of 0, 1, 4, 10, 30 and 45 mA each way, and 1.5 mA, where the outer loop's
+       margin is least (Design failures, entry 53; LB1 below).
      - The rows of DR23 at every corner.
    * - DR27
      - The damping could cost the main loop at zero current more than the 4.9 deg that
@@ -495,8 +495,11 @@ and the other blocks on their schematics.
      - Each new row budgeted as runs times measured seconds (Design benches, CPU time of
        the stability rows). The operating point was studied: each pm run spends most of its
        time in four operating points, each about 30000 Newton iterations of true gmin
-       stepping; itl2 of 100 cuts that five to ten times but moves or loses the operating
-       point at ss_cold and flips the idle comparator's latch, so it was not taken.
+       stepping. itl2 of 100 cuts that five to ten times. In the configuration it flips
+       the idle comparator's latch of the benches that hold it, so it stays 1000 there;
+       the pm bench sets 100 for itself, once its 1 kH DC path, whose stale current had
+       moved the operating point, is cut with a resistive load (Design failures, entry
+       55). The tone at 0.7 Vrms runs at 3.0 V only, where the burst is larger.
      - CI wall and CPU time in signoff/pending (ci_wall_time) and in Design benches.
 
 Review of the limiter bypass
@@ -526,17 +529,19 @@ A's side). Each case below names what was done about it.
        lies at four times the quiescent current (0.6 to 2.4 mA).
      - high
      - The locked corners already pair the passives with the process (ff_hot has res and
-       cap low, ss_cold and ss_hot high), so every row runs there. 2 mA was added to every
-       current list. The sweep from 0.5 to 3 mA in 0.5 mA steps on the schematic at the
-       four corners (outside CI) found nothing lower than at 1 and 2 mA. The crossing of
-       passives against transistors (ff with cap high, ss with cap low) was not run.
+       cap low, ss_cold and ss_hot high), so every row runs there. A sweep from 0.5 to 3 mA
+       in 0.5 mA steps each way at the four corners, outside CI (schematic, itl2 of 100),
+       found the least margin at 1.5 mA sourcing, 52.1 deg for the channel at tt against
+       53.5 deg at 2 mA and 52.7 deg at 1 mA (ss_cold), so 1.5 mA joined every current
+       list. The crossing of passives against transistors (ff with cap high, ss
+       with cap low) was not run.
      - pm_load_channel and pm_load_common at every corner (RESULTS_LB1).
    * - LB2
      - A 300 ohm headphone spends its whole swing near the handover, and no row combined a
        light load with a load current.
      - medium
-     - Rows at 300 ohm and 200 pF with 1 and 2 mA each way. The schematic sweep at 0.5, 1,
-       2 and 3 mA at four corners gave its least margin at 1 mA (50.65 deg, tt). The gain
+     - Rows at 300 ohm and 200 pF with 1.5 mA each way. The same sweep with 300 ohm gave
+       its least margin at 1.5 mA (51.2 deg sinking and 52.3 deg sourcing, channel, tt). The gain
        margin with 300 ohm is 6 to 10 dB at zero current and was so before this change
        (6.2 dB at ff_hot in the CI run of 9cd351f); no row holds a gain margin with light
        loads.

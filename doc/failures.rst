@@ -474,8 +474,8 @@ built from their run folders with ideal damping parts, as stated.
        point the bypass makes A's impedance near 10 MHz lower than the diode's, and Mp's
        transconductance has not grown yet, so the second stage's gain dips near the outer
        crossover.
-     - 30 pF on A's side and Rz of 1.5 kohm: 53.6 deg at the same points. 2 mA joined the
-       pm_load currents, since the worst margin lies between the listed 1 and 4 mA.
+     - 30 pF on A's side and Rz of 1.5 kohm: 53.6 deg at the same points. 1.5 mA joined
+       the pm_load currents, since the worst margin lies between the listed 1 and 4 mA.
    * - 54
      - During a 10 kHz tone at 0.7 Vrms from 3.0 V, out - com carries 1.0 to 2.5 mV
        peak-to-peak above 2 MHz at the slow corners (tone_hf bench; 1.73 mV at ss_cold with
@@ -492,4 +492,18 @@ built from their run folders with ideal damping parts, as stated.
        3.0 V with 10 pF on each side, 1.08 mV with 2 kohm and 20 pF, 1.34 mV with 5 pF on
        B, while the inner loop needs 20 pF or more on A. tone_hf and tone_hf_0v7 stay in
        signoff/pending with these three attempts.
+   * - 55
+     - With itl2 of 100 set in the pm bench alone, to cut its four operating points a run,
+       the channel's margin at ss_cold with 1 mA sourced read 53.95 deg against 51.80 deg
+       with the configuration's 1000 (ab_core extracted); five more ss_cold runs fell back
+       to the transient operating point.
+     - The shorter gmin steps end on a point where the 1 kH DC path carries 218 uA against
+       1.5 uA (out - com is 76 uV across its 50 ohm), so the channel's output stage carries
+       0.78 mA, not 1 mA. itl2 of 400 and 600 found the right point; the transient fallback
+       cannot move the inductor's current in its 500 us either.
+     - The DC path is cut (1e12 ohm) whenever a resistive load holds out and com together,
+       and kept only with the jack open. Then itl2 of 100 and 1000 give the same margins
+       to 0.01 deg at ss_cold (0, 1, 1.5 and 45 mA each way) and at ss_cold and ff_hot for
+       all four loads at zero current, and the pm bench sets itl2 of 100 for itself: a run
+       takes 27 s against 162 s at ss_cold. The stab bench's DC path is cut the same way.
 
