@@ -691,6 +691,108 @@ under 3 s, iq 6 to 10 s, ac and noise about 8 s, pm and stab 14 to 19 s for thei
 two loads, cmp 20 s, thd about 40 s, top 85 to 105 s, and 208 s and 105 s for the 1 ms top
 copies at tt and ss_cold. The sampled thd run took 451 s for eleven runs.
 
+Stability at every output current
+---------------------------------
+
+Four benches hold the rows of this section of the compensation note (Op-amp compensation,
+Stability at every output current). pm and stab take a DC current source from out into com
+(iload), which loads the channel and the common output at opposite currents. inner holds
+one op-amp with its bias and trim DAC, its Miller loop opened at the far end of Rz and its
+outer loop closed at DC only. tone_hf plays a 10 kHz tone into the channel and common
+output with a probe of three buffered first-order high-pass sections at 2 MHz (ideal parts,
+outside the IP) on out - com, with 2 ns steps and trapezoidal integration over 20 to 120 us.
+It also prints tone_hf_away_mv, the same probe outside 5 us either side of each zero
+crossing of out - com.
+
+Floor of the tone bench. A copy of the folder of ``signoff sim build/fast/smidgenull.toml
+tone_hf --corner tt --schematic --at arms=0.7`` (a scratch copy of the configuration with
+itl2 of 100, on the schematic of an earlier sizing that was never committed: 40 pF on A's
+side, 700 ohm and 30 pF on B's, Rz 1.1 kohm) was run with the step at 2 ns and at 1 ns:
+1.0150 and 1.0153 mV, within the 0.1 mV that the plan asks. Only this case was run.
+
+Supply at 0.7 Vrms. tone_hf_0v7 runs at 3.0 V only. ``signoff sim signoff/smidgenull.toml
+tone_hf --corner tt,ss_cold,ff_hot,ss_hot`` at 11dae9b (ab_core extracted, rest schematic;
+the rows then asked for 3.0 and 3.6 V) read, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.5 Vrms
+     - 0.7 Vrms, 3.0 V
+     - 0.7 Vrms, 3.6 V
+     - away from the crossings, worst
+   * - tt
+     - 0.420
+     - 1.085
+     - 0.759
+     - 0.0004
+   * - ss_cold
+     - 1.218
+     - 1.824
+     - 1.233
+     - 0.0004
+   * - ff_hot
+     - 0.032
+     - 0.219
+     - 0.100
+     - 0.0003
+   * - ss_hot
+     - 1.116
+     - 1.701
+     - 1.105
+     - 0.0004
+
+3.6 V reads less than 3.0 V at every corner, as it did in scratch decks with ideal damping
+parts at two sizings, so 3.0 V bounds the range from 3.0 V up.
+
+CPU time of the stability rows. Each run's time is from its folder in the CI run of
+e38a469 (``.ci/run`` on a clean clone, eight runs at once on 8 cores), from its deck being
+written to its log's last line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rows
+     - runs
+     - mean (s)
+     - CPU (min)
+   * - pm_load and gm_load, channel and common (pm bench)
+     - 52
+     - 27
+     - 23.7
+   * - pm_load_300, channel and common (pm bench)
+     - 8
+     - 26
+     - 3.5
+   * - pm_inner and gm_inner (inner bench)
+     - 52
+     - 18
+     - 16.0
+   * - ring_load and ring_load_before (stab bench)
+     - 40
+     - 54
+     - 36.2
+   * - tone_hf and tone_hf_0v7 (tone_hf bench)
+     - 8
+     - 323
+     - 43.0
+   * - planted fault bypass_resistor_narrow (pm_inner again)
+     - 52
+     - not measured
+     - not measured
+
+Together 122 CPU minutes, the fault aside. The pm bench sets itl2 of 100 for itself (Design failures,
+entry 55): its earlier rows' 16 runs took 20 s each, against 95 to 285 s with itl2 of 1000
+in the CPU time note. Against the same bench at itl2 of 1000 on the same circuit, 41 points
+at the four corners agree within 0.07 deg and 0.07 dB, but for ss_cold at 30 and 45 mA,
+where both fall back to the transient operating point and the earlier one carried a stale
+5 mA in the 1 kH DC path (0.22 deg). The whole ``.ci/run`` took 56 min 10 s of wall time
+and 397 CPU minutes, against 37 min 14 s and 227 CPU minutes for 9cd351f. The sampled rows
+now run at four corners as the locked limits ask (20 top runs and 40 iq runs), and all the
+deck runs of the channel's configuration sum to 282 CPU minutes. signoff gave 519 s of
+wall time for the four planted faults together.
+
 Floor of the thd bench
 ----------------------
 

@@ -639,9 +639,67 @@ its outer loop closed through 1 kH at DC only, 32 ohm and 200 pF to a mid-supply
 The margins read by tools/margins.py are the least over every 0 dB crossing and every
 crossing of -180 deg in 100 Hz to 1 GHz.
 
-INNER_TABLE
+The least margins over the currents, from ``signoff run signoff/smidgenull.toml`` in ``.ci/run`` on a clean clone of e38a469 (ab_core extracted, rest schematic, no mismatch). The inner loop:
 
-OUTER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - inner PM, least (deg)
+     - inner gain margin, least (dB)
+   * - tt
+     - 51.8 at +45 mA
+     - 11.8 at +45 mA
+   * - ss_cold
+     - 53.7 at +45 mA
+     - 11.4 at +45 mA
+   * - ff_hot
+     - 52.1 at +45 mA
+     - 12.7 at +45 mA
+   * - ss_hot
+     - 61.6 at +45 mA
+     - 13.0 at +45 mA
+
+The outer loops, 32 ohm and 200 pF unless marked, in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - channel PM (deg)
+     - common PM (deg)
+     - channel gain margin (dB)
+     - common gain margin (dB)
+     - channel PM, 300 ohm (deg)
+     - common PM, 300 ohm (deg)
+   * - tt
+     - 52.8 at +1.5 mA
+     - 55.9 at +1.5 mA
+     - 12.8 at -45 mA
+     - 13.5 at -45 mA
+     - 51.9 at -1.5 mA
+     - 58.1 at +1.5 mA
+   * - ss_cold
+     - 51.8 at +1 mA
+     - 55.7 at +1 mA
+     - 15.1 at -30 mA
+     - 14.2 at -45 mA
+     - 61.0 at -1.5 mA
+     - 68.5 at +1.5 mA
+   * - ff_hot
+     - 57.7 at -4 mA
+     - 59.0 at +1.5 mA
+     - 10.7 at -45 mA
+     - 11.2 at -1.5 mA
+     - 54.9 at -1.5 mA
+     - 60.7 at +1.5 mA
+   * - ss_hot
+     - 55.2 at +1 mA
+     - 56.0 at +1 mA
+     - 15.2 at -45 mA
+     - 14.4 at -45 mA
+     - 62.5 at -1.5 mA
+     - 68.6 at +1.5 mA
 
 The outer loop's margin is least just past the handover, near 1 to 2 mA (1.5 mA in a
 sweep in 0.5 mA steps), where a gate
@@ -653,18 +711,18 @@ The tone bench shows what the rows cannot: during a 10 kHz tone the output curre
 from one device to the other twice a period, and each time the gate node that turns off
 falls by about 0.9 V while its bypass capacitor must move its charge through a limiter and
 mirror device that are nearly off. out - com carries a short burst above 2 MHz there, up to
-TONE_WORST at the slow corners, which misses tone_hf's 1 mV (entry 54). Away from the
-crossings the same runs read TONE_AWAY, so it is the handover's burst, not a ring.
+1.82 mV at the slow corners (ss_cold, 3.0 V, 0.7 Vrms) and 1.08 mV at tt, which misses tone_hf's 1 mV (entry 54). Away from the
+crossings the same runs read 0.0004 mV or less, so it is the handover's burst, not a ring.
 
 Open after this revision
 ------------------------
 
 - tone_hf and tone_hf_0v7 miss 1 mV at the slow corners with the handover's burst (entry
   54), and stay in signoff/pending.
-- Cables above 300 pF between out and com are outside what the op-amp holds: CABLE_NOW
+- Cables above 300 pF between out and com are outside what the op-amp holds: 55.1 deg
   with 300 pF alone at ff_hot (row pm_cable_channel). 46 deg with 400 pF and 14 deg with
   1 nF were measured with the 1:3 driver and not rerun.
 - The gain margin of the channel's outer loop with light loads is 5 to 10 dB at zero current
-  (LIGHT_GM); no row holds a gain margin there.
+  (5.0 dB with 300 pF alone at ff_hot in the same run; 5.2 dB before the bypass, in a scratch deck on the schematic of 4b0e622); no row holds a gain margin there.
 - The inner loop measured in place, with the outer loop closed (Audio-band gain of the
   driver), is a different figure from pm_inner and was not rerun.

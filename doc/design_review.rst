@@ -451,7 +451,12 @@ and the other blocks on their schematics.
        both op-amps, drawn in the core; Cc 3.24 pF and Rz 1.5 kohm in ota_rr.
      - pm_load_channel, pm_load_common, gm_load_channel, gm_load_common, pm_inner,
        gm_inner, ring_load, ring_load_before, tone_hf and tone_hf_0v7 at every corner
-       (RESULTS_DR23).
+       in ``.ci/run`` on a clean clone of e38a469: pm_load 51.8 deg at worst (channel, ss_cold, 1 mA
+       sourced), gain margin 10.7 dB (channel, ff_hot, 45 mA sunk), pm_inner 51.8 deg
+       (tt, 45 mA sourced), gm_inner 11.4 dB (ss_cold, 45 mA), ring_load 0.075 mV. tone_hf
+       and tone_hf_0v7 miss 1 mV at the slow corners and at tt at 0.7 Vrms with the
+       handover's burst (1.82 mV worst) and are in signoff/pending (Design failures, entry
+       54).
    * - DR24
      - The output probe leaves the inner Miller loop closed, so an unstable inner loop can
        read 50 deg in pm_load while the circuit rings.
@@ -485,9 +490,10 @@ and the other blocks on their schematics.
      - medium
      - Sized first with ideal parts against every zero-current pm row. The planned R-C to
        the rails cost 50 deg (entry 50); the bypass across the limiters with the new Cc
-       and Rz costs none at 300 pF alone (RESULTS_DR27).
-     - pm rows at every corner and load before (CI run of 9cd351f) and after
-       (RESULTS_CI).
+       and Rz cost none at 300 pF alone: 55.1 deg at ff_hot against 54.9 deg.
+     - pm rows at every corner and load before (CI run of 9cd351f) and after (``.ci/run`` on a clean clone of e38a469):
+       the channel with the jack open at ff_hot 65.4 deg against 63.1 deg, 300 ohm 66.4
+       against 63.7 deg, 32 ohm 68.6 against 65.2 deg.
    * - DR28
      - The new rows cost far more CPU time than the plan counted, and the lever of a
        cheaper operating point was not tried.
@@ -535,7 +541,7 @@ A's side). Each case below names what was done about it.
        53.5 deg at 2 mA and 52.7 deg at 1 mA (ss_cold), so 1.5 mA joined every current
        list. The crossing of passives against transistors (ff with cap high, ss
        with cap low) was not run.
-     - pm_load_channel and pm_load_common at every corner (RESULTS_LB1).
+     - pm_load_channel and pm_load_common at every corner: 51.8 deg at worst in ``.ci/run`` on a clean clone of e38a469.
    * - LB2
      - A 300 ohm headphone spends its whole swing near the handover, and no row combined a
        light load with a load current.
@@ -545,7 +551,8 @@ A's side). Each case below names what was done about it.
        margin with 300 ohm is 6 to 10 dB at zero current and was so before this change
        (6.2 dB at ff_hot in the CI run of 9cd351f); no row holds a gain margin with light
        loads.
-     - pm_load_300_channel and pm_load_300_common at every corner (RESULTS_LB2).
+     - pm_load_300_channel and pm_load_300_common at every corner: 51.9 deg at worst (tt,
+       1.5 mA sunk) in ``.ci/run`` on a clean clone of e38a469.
    * - LB3
      - The new rows cost 52 to 207 CPU minutes.
      - medium

@@ -477,9 +477,11 @@ built from their run folders with ideal damping parts, as stated.
      - 30 pF on A's side and Rz of 1.5 kohm: 53.6 deg at the same points. 1.5 mA joined
        the pm_load currents, since the worst margin lies between the listed 1 and 4 mA.
    * - 54
-     - During a 10 kHz tone at 0.7 Vrms from 3.0 V, out - com carries 1.0 to 2.5 mV
-       peak-to-peak above 2 MHz at the slow corners (tone_hf bench; 1.73 mV at ss_cold with
-       20 pF on each side, 2.45 mV with 40 and 30 pF), against the 1 mV of tone_hf. All of
+     - During a 10 kHz tone at 0.7 Vrms and 3.0 V, out - com carries 1.82 mV peak-to-peak
+       above 2 MHz at ss_cold, 1.70 mV at ss_hot and 1.08 mV at tt (tone_hf bench, CI run
+       of e38a469, ab_core extracted), and 1.22 mV at ss_cold at 0.5 Vrms, against the 1 mV
+       of tone_hf. Scratch decks with ideal damping parts on the schematic read 1.73 mV at
+       ss_cold with 20 pF on each side and 2.45 mV with 40 and 30 pF. All of
        it lies within 5 us of the zero crossings of out - com: the same run reads
        0.0004 mV away from them, and a run with the step halved to 1 ns read the same
        within 0.001 mV at tt.
@@ -488,9 +490,9 @@ built from their run folders with ideal damping parts, as stated.
        its charge through the limiter and the mirror device, which are nearly off at that
        moment, and the node catches up with a step that the loop then corrects (B and zb
        at ss_cold, 3.0 V: zb from 0.006 to 0.225 V within 250 ns).
-     - Not mended. Smaller capacitors lower it but do not remove it: 1.20 mV at ss_cold,
-       3.0 V with 10 pF on each side, 1.08 mV with 2 kohm and 20 pF, 1.34 mV with 5 pF on
-       B, while the inner loop needs 20 pF or more on A. tone_hf and tone_hf_0v7 stay in
+     - Not mended. Smaller capacitors lower it but do not remove it (same scratch decks):
+       1.20 mV at ss_cold, 3.0 V with 10 pF on each side, 1.08 mV with 2 kohm and 20 pF,
+       1.34 mV with 5 pF on B, while the inner loop needs 20 pF or more on A. tone_hf and tone_hf_0v7 stay in
        signoff/pending with these three attempts.
    * - 55
      - With itl2 of 100 set in the pm bench alone, to cut its four operating points a run,
@@ -506,4 +508,8 @@ built from their run folders with ideal damping parts, as stated.
        to 0.01 deg at ss_cold (0, 1, 1.5 and 45 mA each way) and at ss_cold and ff_hot for
        all four loads at zero current, and the pm bench sets itl2 of 100 for itself: a run
        takes 27 s against 162 s at ss_cold. The stab bench's DC path is cut the same way.
+       In the CI run of e38a469, 41 points at the four corners agree with the bench at
+       1000 within 0.07 deg; at ss_cold with 30 and 45 mA both fall back to the transient
+       operating point and differ by 0.22 deg, the earlier one with 5 mA stale in the DC
+       path.
 

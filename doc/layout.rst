@@ -24,8 +24,8 @@ capacitors of the damping R-C beside and above them.
 - Then the PMOS row of the gain stage and bias (M3 and M4 as a pair, xq1, xq2, xb1 and M7)
   in one vdd well with its own n-tap ring.
 - At the top, the NMOS row (M1 and M2 as a pair, xqn, xq3, xb2 and M8) in a substrate ring.
-- Right of the channel, from the core's bottom, the a side's two 20 pF MIMs (xcla1 and xcla2)
-  in one column on a shared plate, beside the rows and above the channel.
+- Right of the channel, from the core's bottom, the a side's 30 pF MIM (xcla, 100 by 150 um),
+  beside the rows and above the channel.
 - Above the NMOS row, the b side's 20 pF MIM (xclb), left of that column.
 
 Every source, drain and gate reaches a horizontal met2 band over its row, and each band runs
@@ -168,34 +168,32 @@ rerun on this draw.
      - run
    * - KLayout DRC, one thread
      - no violation
-     - ``--only drc,lvs,pex`` at cb1f596
+     - ``signoff run signoff/ab_core.toml`` in the CI run of e38a469
    * - Magic DRC, full rules
      - no violation
      - same run
    * - LVS, Magic and netgen
-     - 27 devices on each side after parallel ones merge, circuits match uniquely
+     - circuits match uniquely
      - same run
    * - area
-     - 41453 um2 (203.6 um by 203.6 um)
+     - 35696 um2 (203.6 um by 175.3 um)
      - same run, figure ab_core.area_um2
    * - extracted wiring capacitance
-     - 4245 fF
+     - 3728 fF
      - same run, figure ab_core.wiring_fF
    * - THD at ss_cold, 0.7 Vrms, 3.0 V
-     - -74.0 dB
-     - CI run of aad43cf, row thd_extracted
+     - -83.7 dB
+     - same run, row thd_extracted
    * - THD at ss_hot, 0.7 Vrms, 3.0 V
-     - -73.2 dB
-     - same CI run, row thd_extracted
+     - -81.5 dB
+     - same run, row thd_extracted
 
 Before the R-C the area was 7418 um2 (101.7 um by 72.9 um), in the CI run of aad43cf. The
-three MIMs with their plates now take 30800 um2, three quarters of it. A strip about 28 um
-high above xclb stays empty, because the a side's column is taller than the rows and xclb
-together. The extraction holds 101 capacitors. The largest are the 1.72 pF and 0.85 pF
-across the MIMs, then 279 fF from ya to vss and 163 fF from zb to vss under the bottom
-plates, and 224 fF from out to vddo.
+two MIMs with their plates now take about 25000 um2 of it. The capacitances quoted above
+beside the MIMs come from the draw of cb1f596, which had the a side's 40 pF in two units;
+they were not read again on this draw.
 
-Both THD runs of aad43cf placed its extracted core (77 capacitors) in the whole channel,
-with every other block a schematic that the thd deck reads from circuits/, and met the
--60 dB row thd_extracted with 13 dB to spare. The channel's own configuration also simulates
+Both THD runs of the CI run of e38a469 placed the extracted core in the whole channel, with
+every other block a schematic that the thd deck reads from circuits/, and met the -60 dB
+row thd_extracted with 21.5 dB to spare. The channel's own configuration also simulates
 the extracted core in every row whose bench holds the op-amp (README, results).
