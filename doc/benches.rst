@@ -704,6 +704,15 @@ outside the IP) on out - com, with 2 ns steps and trapezoidal integration over 2
 It also prints tone_hf_away_mv, the same probe outside 5 us either side of each zero
 crossing of out - com.
 
+Before the bypass. The same benches on the core of 4b0e622 (extracted, with this
+revision's benches, ``signoff sim signoff/smidgenull.toml BENCH --corner tt``) read what
+each row guards: pm_inner -17.1 and -12.6 deg with 30 mA sunk and sourced and -6.5 and
+-3.8 deg with 4 mA (67.6 deg at zero current); the pm bench's channel and common loops
+gave no -180 deg crossing at 4 and 30 mA either way, so pm_load could not be read, and the
+common output's gain margin was 9.5 dB with 4 mA; stab with 32 ohm read 410.6 mV before any
+kick with 30 mA sunk and 70.3 mV with 4 mA sourced; tone_hf read 395.7 mV at 0.7 Vrms and
+84.8 mV at 0.1 Vrms.
+
 Floor of the tone bench. A copy of the folder of ``signoff sim build/fast/smidgenull.toml
 tone_hf --corner tt --schematic --at arms=0.7`` (a scratch copy of the configuration with
 itl2 of 100, on the schematic of an earlier sizing that was never committed: 40 pF on A's

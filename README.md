@@ -130,7 +130,8 @@ design benches without rows (trim range, level shifter, comparator, vmid, logic 
 are in doc/benches.rst. The compensation is in doc/compensation.rst, the output current
 limit in doc/current_limit.rst, the noise split in
 doc/noise.rst, the drawn core in doc/layout.rst, the Python model in doc/model.rst, the
-calibration logic's benches in doc/logic.rst and its OpenROAD flow in doc/flow.rst. What is
+calibration logic's benches in doc/logic.rst, its OpenROAD flow in doc/flow.rst, and where
+the benches' CPU time goes in doc/cpu_time.rst. What is
 not met or not built yet is listed in signoff/pending, which CI prints.
 
 ![Calibration and tone at tt](doc/top_tt.png)
