@@ -709,7 +709,7 @@ revision's benches, ``signoff sim signoff/smidgenull.toml BENCH --corner tt``) r
 each row guards: pm_inner -17.1 and -12.6 deg with 30 mA sunk and sourced and -6.5 and
 -3.8 deg with 4 mA (67.6 deg at zero current); the pm bench's channel and common loops
 gave no -180 deg crossing at 4 and 30 mA either way, so pm_load could not be read, and the
-common output's gain margin was 9.5 dB with 4 mA; stab with 32 ohm read 410.6 mV before any
+common output's gain margin was 9.5 dB with 4 mA; stab with 32 ohm read 440.5 mV before any
 kick with 30 mA sunk and 70.3 mV with 4 mA sourced; tone_hf read 395.7 mV at 0.7 Vrms and
 84.8 mV at 0.1 Vrms.
 
