@@ -512,4 +512,14 @@ built from their run folders with ideal damping parts, as stated.
        1000 within 0.07 deg; at ss_cold with 30 and 45 mA both fall back to the transient
        operating point and differ by 0.22 deg, the earlier one with 5 mA stale in the DC
        path.
+   * - 56
+     - A first draft of the planted fault for the bypass, A's capacitor drawn 100 by 15 um
+       and then 100 by 40 um in both the schematic and the layout table, failed LVS: ya
+       was left open on the capacitor's bottom plate (``signoff extract
+       signoff/ab_core.toml ab_core`` in a scratch copy).
+     - The layout script joins M7's ya band to the plate by a column of via2 at the band's
+       height, which a plate shorter than about 100 um no longer reaches.
+     - Not mended in the script, since the drawn sizes reach it. The planted fault draws
+       the A side's resistor at the narrowest standard width instead, which the script
+       draws at any width (pm_inner catches it at every corner).
 
