@@ -711,7 +711,7 @@ each row guards: pm_inner -17.1 and -12.6 deg with 30 mA sunk and sourced and -6
 gave no -180 deg crossing at 4 and 30 mA either way, so pm_load could not be read, and the
 common output's gain margin was 9.5 dB with 4 mA; stab with 32 ohm read 440.5 mV before any
 kick with 30 mA sunk and 70.3 mV with 4 mA sourced; tone_hf read 395.7 mV at 0.7 Vrms and
-84.8 mV at 0.1 Vrms.
+84.8 mV at 0.1 Vrms. pm_load_300 was not run on that core.
 
 Floor of the tone bench. A copy of the folder of ``signoff sim build/fast/smidgenull.toml
 tone_hf --corner tt --schematic --at arms=0.7`` (a scratch copy of the configuration with

@@ -627,7 +627,8 @@ and C across each limiter now holds the free node's impedance:
 
 The bypass still costs the quiescent outer loop some margin with light loads (entry 52),
 which Cc of 3.24 pF (3.0 before) and Rz of 1.5 kohm (0.97 kohm before) win back. The loop
-gain at 30 kHz falls by 0.67 dB, to 28.1 dB at ss_cold (pm bench, zero current, schematic).
+gain at 30 kHz falls by 0.67 dB, to 28.1 dB at ss_cold (pm bench, zero current, 32 ohm, CI
+run of e38a469 with ab_core extracted).
 
 Rows hold the result at every corner with a DC current from out into com of 0, 1, 1.5, 4,
 10, 30 and 45 mA each way, which loads the channel and the common output at opposite

@@ -464,7 +464,8 @@ built from their run folders with ideal damping parts, as stated.
        couples ya's capacitance onto A and takes M7's cascode out of the diode at high
        frequency, about 5 deg for each side.
      - Cc from 3.0 to 3.24 pF and Rz from about 0.97 to 1.5 kohm: 56.8 deg (ideal parts).
-       The loop gain at 30 kHz falls by 0.67 dB, to 28.1 dB at ss_cold.
+       The loop gain at 30 kHz falls by 0.67 dB, to 28.1 dB at ss_cold (CI run of
+       e38a469, ab_core extracted).
    * - 53
      - Between 1 and 2 mA of load current the outer loop at 32 ohm fell to 47.7 deg (tt,
        2 mA sourced) and 48.5 deg (ss_cold, 1 mA sourced), with 20 pF on A and Rz of
