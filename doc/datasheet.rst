@@ -56,7 +56,9 @@ cal_ctrl's outputs to the macro's 1.8 V inputs and cmp_out to cmp.
    * - inp
      - smidgenull
      - input
-     - signal input, driven relative to com; the filter's DC gain is -1
+     - signal input, driven relative to com, held at com with no signal from the release of
+       rst_n until done rises, because the comparator reads out against com; the filter's
+       DC gain is -1
    * - out
      - smidgenull
      - output
