@@ -17,6 +17,49 @@ CASES = ROOT / "tests" / "cases"
 
 # BLOCK RUN FILES
 
+# Noise case in ngspice's ascii raw form: one row a frequency, then inoise, onoise and the
+# per-device parts. The bias switch's nan parts are what ngspice writes for a negative power.
+NOISE_NAMES = [
+    "frequency", "inoise_spectrum", "onoise_spectrum",
+    "onoise.m.xamp.xstage1.xna.msky130_fd_pr__nfet_g5v0d10v5",
+    "onoise.m.xamp.xstage1.xna.msky130_fd_pr__nfet_g5v0d10v5.1overf",
+    "onoise.m.xamp.xstage1.xna.msky130_fd_pr__nfet_g5v0d10v5.id",
+    "onoise_r.xdac.xr.rbody", "onoise_r.xdac.xr.rbody_thermal",
+    "onoise.m.xbias.xsw.msky130_fd_pr__nfet_g5v0d10v5",
+    "onoise.m.xbias.xsw.msky130_fd_pr__nfet_g5v0d10v5.id",
+    "onoise_r.rload",
+]
+NAN = float("nan")
+NOISE_POINTS = [
+    [2e1, 1.077220497391319e-07, 5.386102486956593e-08, 5e-08, 4e-08, 3e-08,
+     2e-08, 2e-08, NAN, NAN, 1e-09],
+    [2e2, 7.644632103639782e-08, 3.822316051819891e-08, 3.255764119219941e-08,
+     1.264911064067352e-08, 3e-08, 2e-08, 2e-08, NAN, NAN, 1e-09],
+    [2e3, 7.258126480022238e-08, 3.629063240011119e-08, 3.026549190084311e-08, 4e-09,
+     3e-08, 2e-08, 2e-08, NAN, NAN, 1e-09],
+]
+
+
+def write_noise_raw(path, drop=0):
+    """Write the noise case as an ngspice ascii raw file, less its last drop numbers."""
+    numbers = []
+    for k, point in enumerate(NOISE_POINTS):
+        for j, value in enumerate(point):
+            text = "-nan" if math.isnan(value) else f"{value:.15e}"
+            numbers.append(f" {k}\t{text}" if j == 0 else f"\t{text}")
+    lines = ["Title: model test case", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(NOISE_NAMES)}",
+             f"No. Points: {len(NOISE_POINTS)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(NOISE_NAMES)]
+    lines += ["Values:"] + numbers[:len(numbers) - drop]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def noise_raw(tmp_path):
+    return write_noise_raw(tmp_path / "noise.raw")
+
 def test_table_reads_scale_and_vectors():
     scale, (first, second) = table(CASES / "model_table.txt", 2)
     assert scale.tolist() == [1e4, 2e4, 3e4]
@@ -36,17 +79,22 @@ def test_table_refuses_too_few_rows():
         table(CASES / "model_table.txt", 2, least=4)
 
 
-def test_raw_reads_vectors():
-    vectors = raw(CASES / "model_noise.raw")
+def test_raw_reads_vectors(noise_raw):
+    vectors = raw(noise_raw)
     assert vectors["frequency"].tolist() == [20.0, 200.0, 2000.0]
     assert vectors["onoise_r.rload"][1] == pytest.approx(1e-9)
     assert np.all(np.isnan(vectors["onoise.m.xbias.xsw.msky130_fd_pr__nfet_g5v0d10v5.id"]))
 
 
-@pytest.mark.parametrize("name", ["model_noise_truncated.raw", "model_table.txt", "absent.raw"])
+@pytest.mark.parametrize("name", ["model_table.txt", "absent.raw"])
 def test_raw_refuses_bad_input(name):
     with pytest.raises(BlockRunError):
         raw(CASES / name)
+
+
+def test_raw_refuses_a_truncated_file(tmp_path):
+    with pytest.raises(BlockRunError):
+        raw(write_noise_raw(tmp_path / "truncated.raw", drop=4))
 
 
 def test_fill_needs_every_slot_and_no_other():
@@ -273,8 +321,8 @@ def test_band_rms_refuses_bad_input():
         noise.band_rms(GRID[::-1], np.full(GRID.size, 1e-16))
 
 
-def test_group_powers_split_by_instance():
-    frequency, total, gain, parts, dropped = noise.group_powers(raw(CASES / "model_noise.raw"))
+def test_group_powers_split_by_instance(noise_raw):
+    frequency, total, gain, parts, dropped = noise.group_powers(raw(noise_raw))
     assert frequency.tolist() == [20.0, 200.0, 2000.0]
     assert gain == pytest.approx(np.full(3, 0.25))
     assert parts["opamp"] == pytest.approx(np.array([4e-8, 4e-8 / math.sqrt(10), 4e-9]) ** 2 + 9e-16)
@@ -283,17 +331,17 @@ def test_group_powers_split_by_instance():
     assert dropped == 1
 
 
-def test_group_powers_refuse_parts_that_do_not_add_up():
-    vectors = raw(CASES / "model_noise.raw")
+def test_group_powers_refuse_parts_that_do_not_add_up(noise_raw):
+    vectors = raw(noise_raw)
     vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 1.5
     with pytest.raises(ValueError):
         noise.group_powers(vectors)
-    vectors = raw(CASES / "model_noise.raw")
+    vectors = raw(noise_raw)
     del vectors["inoise_spectrum"]
     with pytest.raises(ValueError):
         noise.group_powers(vectors)
     with pytest.raises(ValueError):
-        noise.group_powers(raw(CASES / "model_noise.raw"), groups={"opamp": "xamp.", "comparator": "xcmp."})
+        noise.group_powers(raw(noise_raw), groups={"opamp": "xamp.", "comparator": "xcmp."})
 
 
 def test_noise_reaches_out_through_the_noise_gain():
